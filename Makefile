@@ -5,8 +5,10 @@ SHELL      := /bin/bash
 CELLS      := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 XSCHEM_RUN := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIG     := signoff/pincyc.toml
+CORNER     ?= tt
 
-.PHONY: netlist clean
+.PHONY: netlist convert bench test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -15,6 +17,20 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $$HOME/.xschem
 	$(XSCHEM_RUN) -o build/netlist -N $*.spice $< >build/netlist/$*.xschem.log 2>&1
 	@grep -qi "^\.subckt $* " $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+
+# ---------------- benches ----------------
+convert: netlist
+	signoff sim $(CONFIG) convert --corner $(CORNER)
+
+bench: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---------------- tests and sign-off ----------------
+test: netlist
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf build runs

@@ -45,12 +45,12 @@ C {lab_pin.sym} 320 -470 0 0 {name=l21 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 280 -500 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -530 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -500 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MP2 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -370 0 0 {name=l25 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 280 -400 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -430 0 0 {name=l27 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 320 -400 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP3 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 0 {name=l29 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 280 -300 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 320 -330 0 0 {name=l31 sig_type=std_logic lab=X1}
@@ -61,22 +61,22 @@ C {lab_pin.sym} 620 -770 0 0 {name=l33 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 580 -800 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -830 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -800 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MP5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MP5 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 0 {name=l37 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 580 -700 0 0 {name=l38 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -730 0 0 {name=l39 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 620 -700 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MP6 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -570 0 0 {name=l41 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 580 -600 0 0 {name=l42 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 620 -630 0 0 {name=l43 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 620 -600 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MN6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MN6 l=1u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l45 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 580 -400 0 0 {name=l46 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 620 -370 0 0 {name=l47 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 620 -400 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MN7 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MN7 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l49 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 580 -300 0 0 {name=l50 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 -270 0 0 {name=l51 sig_type=std_logic lab=S3}
@@ -92,18 +92,18 @@ C {lab_pin.sym} 920 -770 0 0 {name=l57 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 880 -800 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -830 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 -800 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MP8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MP8 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -670 0 0 {name=l61 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 880 -700 0 0 {name=l62 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -730 0 0 {name=l63 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 920 -700 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MN9 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MN9 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l65 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 880 -500 0 0 {name=l66 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 -470 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -500 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {VBPC, weak diode at 1.25 uA} 1200 -980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP9 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP9 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -770 0 0 {name=l69 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1180 -800 0 0 {name=l70 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1220 -830 0 0 {name=l71 sig_type=std_logic lab=VDD}
@@ -120,17 +120,17 @@ C {lab_pin.sym} 1520 -770 0 0 {name=l77 sig_type=std_logic lab=S5}
 C {lab_pin.sym} 1480 -800 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -830 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -800 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MP11 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MP11 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -670 0 0 {name=l81 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1480 -700 0 0 {name=l82 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1520 -730 0 0 {name=l83 sig_type=std_logic lab=S5}
 C {lab_pin.sym} 1520 -700 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -700 0 0 {name=MP12 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -700 0 0 {name=MP12 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -670 0 0 {name=l85 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1680 -700 0 0 {name=l86 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1720 -730 0 0 {name=l87 sig_type=std_logic lab=S5}
 C {lab_pin.sym} 1720 -700 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MN11 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MN11 l=2u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -530 0 0 {name=l89 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1480 -500 0 0 {name=l90 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1520 -470 0 0 {name=l91 sig_type=std_logic lab=VSS}

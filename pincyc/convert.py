@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------
+# convert.py : converter bench on sixteen DC inputs
+# ----------------------------------------------------------------
+import csv
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from . import correction, phases, rig, spice, waves
+
+INPUTS = rig.ROOT / "tests" / "cases" / "convert_inputs.csv"
+PROBES = ["v(decp)", "v(decm)", "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)"]
+
+
+def read_inputs(path=INPUTS):
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or any(set(row) != {"vin_v", "strobe_ns"} for row in rows):
+        raise ValueError(f"{path}: needs the columns vin_v and strobe_ns")
+    return [(float(row["vin_v"]), float(row["strobe_ns"])) for row in rows]
+
+
+def deck(vin, strobe_ns, folder):
+    schedule = phases.Schedule(strobe_ns=strobe_ns)
+    stop = float(schedule.stop_ns) + 2
+    return f"""pincyc convert: one conversion of {vin:+.6f} V
+{rig.includes(folder)}{rig.supplies()}{rig.dc_input(vin)}
+* ---------------- register reset ----------------
+{rig.driven("rstb", [(100, stop + 10)])}
+{rig.phase_sources(schedule)}
+* ---------------- converter ----------------
+{rig.core_instance()}
+.tran 2n {stop:.3f}n 0 10n
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(PROBES)}
+run
+wrdata {folder}/convert.dat {' '.join(PROBES)}
+.endc
+.end
+"""
+
+
+def decisions_of(wave, schedule, vdd, conversion=0):
+    """The eleven registered decisions, read in phase 2 of each clock."""
+    found = []
+    for clock in range(1, correction.DECISIONS + 1):
+        at = float(schedule.sample_ns(clock, conversion)) * 1e-9
+        up = waves.level(wave["time"], wave["v(decp)"], at, vdd)
+        down = waves.level(wave["time"], wave["v(decm)"], at, vdd)
+        found.append(correction.decision(up, down))
+    return found
+
+
+def measure(path, vin, strobe_ns, vdd):
+    """Decisions, code, supply power and OTA currents of one run."""
+    schedule = phases.Schedule(strobe_ns=strobe_ns)
+    wave = waves.read_wrdata(path, PROBES)
+    time = wave["time"]
+    decisions = decisions_of(wave, schedule, vdd)
+    start, end = float(schedule.start(1)) * 1e-9, float(schedule.stop_ns) * 1e-9
+    first = -waves.average(time, wave["i(vvdda)"], start, float(schedule.start(2)) * 1e-9)
+    whole = -waves.average(time, wave["i(vvdda)"], start, end)
+    return {"vin": vin, "strobe_ns": strobe_ns, "decisions": decisions,
+            "code": correction.code(decisions), "ideal": correction.ideal_code(vin),
+            "power_w": rig.power(wave, time, start, end, vdd, waves.average),
+            "ota_first_a": first, "ota_average_a": whole}
+
+
+def one(index, vin, strobe_ns, base, vdd):
+    folder = base / f"run_{index:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck_path = folder / "convert.sp"
+    deck_path.write_text(deck(vin, strobe_ns, folder))
+    spice.run(deck_path, folder / "convert.log", [folder / "convert.dat"])
+    return measure(folder / "convert.dat", vin, strobe_ns, vdd)
+
+
+def main():
+    base = spice.run_folder()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    inputs = read_inputs()
+    jobs = int(os.environ.get("PINCYC_JOBS", os.cpu_count() or 1))
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda item: one(item[0], *item[1], base, vdd), enumerate(inputs)))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    with open(base / "convert.csv", "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["vin_v", "strobe_ns", "code", "ideal", "decisions", "power_uw"])
+        for result in results:
+            table.writerow([result["vin"], result["strobe_ns"], result["code"], result["ideal"],
+                            " ".join(map(str, result["decisions"])), f"{result['power_w'] * 1e6:.3f}"])
+            print(f"vin {result['vin']:+.4f} V  strobe {result['strobe_ns']:.0f} ns  "
+                  f"code {result['code']:4d}  ideal {result['ideal']:4d}  "
+                  f"decisions {' '.join(f'{d:+d}' for d in result['decisions'])}")
+
+    error = waves.code_error([r["code"] for r in results], [r["ideal"] for r in results])
+    power = sum(r["power_w"] for r in results) / len(results)
+    ratio = waves.current_ratio(sum(r["ota_average_a"] for r in results) / len(results),
+                                sum(r["ota_first_a"] for r in results) / len(results))
+    print(f"code_error_lsb = {error}")
+    print(f"power_uw = {power * 1e6:.3f}")
+    print(f"ota_current_ratio = {ratio:.4f}")
+    print(f"cpu time of {len(results)} conversions: {cpu.ru_utime + cpu.ru_stime:.1f} s "
+          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, ValueError, KeyError, OSError) as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        sys.exit(1)

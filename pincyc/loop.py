@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------
+# loop.py : phase margin of the OTA loops
+# ----------------------------------------------------------------
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETS = (16, 8, 4, 2, 1)
+LOOPS = (("diff", "pm_deg"), ("cm", "cm_pm_deg"))
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_loop(path):
+    """Frequency and complex loop gain from a wrdata file (frequency, real, imaginary)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            # wrdata writes one header line of vector names
+            if number == 1 and not rows:
+                continue
+            raise LoopError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise LoopError(f"{path}:{number}: expected frequency, real, imaginary")
+        rows.append(values)
+    if len(rows) < 2:
+        raise LoopError(f"{path}: fewer than two points")
+    data = np.array(rows)
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path}: frequencies must be positive and rising")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and crossover frequency, at the last unity crossing.
+
+    The gain is a return ratio, positive at low frequency for negative feedback,
+    so the margin is 180 degrees plus its phase at crossover.
+    """
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise LoopError("loop gain is zero at some frequency")
+    if gain[0].real <= 0:
+        raise LoopError("loop gain is not positive at the lowest frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * round(phase[0] / 360)
+
+    above = magnitude >= 1
+    downs = np.flatnonzero(above[:-1] & ~above[1:])
+    if len(downs) == 0:
+        raise LoopError("loop gain never falls through unity")
+    index = downs[-1]
+
+    # log-linear interpolation between the two points around the crossing
+    log_f = np.log10(frequency[index:index + 2])
+    log_m = np.log10(magnitude[index:index + 2])
+    share = log_m[0] / (log_m[0] - log_m[1])
+    crossover = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
+    phase_at = phase[index] + share * (phase[index + 1] - phase[index])
+    return 180.0 + phase_at, crossover
+
+
+def worst(margins):
+    """Smallest margin of a {case: margin} table, with its case."""
+    if not margins:
+        raise LoopError("no cases")
+    case = min(margins, key=margins.get)
+    return margins[case], case
+
+
+def margins(folder, loop):
+    found = {}
+    for units in SETS:
+        path = Path(folder) / f"loop_{loop}_set{units}.dat"
+        try:
+            found[units] = phase_margin(*read_loop(path))
+        except LoopError as error:
+            if str(error).startswith(str(path)):
+                raise
+            raise LoopError(f"{path}: {error}") from None
+    return found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("loop: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        tables = {loop: margins(folder, loop) for loop, _ in LOOPS}
+    except LoopError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    for loop, figure in LOOPS:
+        for units, (margin, crossover) in tables[loop].items():
+            print(f"# {loop} set {units}: {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
+        value, _ = worst({units: margin for units, (margin, _) in tables[loop].items()})
+        print(f"{figure} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------
+# rig.py : bench sources shared by the command benches
+# ----------------------------------------------------------------
+from pathlib import Path
+
+from . import phases, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+REFP_V = 0.80
+REFN_V = 0.30
+VCM_V = 0.55
+IBIAS_A = 5e-6
+IBIAS_SHUNT_OHM = 10e6
+
+# supply sources whose power is counted, with their DC levels
+COUNTED = {"i(vvdd)": "vdd", "i(vvdda)": "vdd", "i(vvrefp)": REFP_V, "i(vvrefn)": REFN_V, "i(vvcm)": VCM_V}
+
+
+def includes(folder, spice_files=("pincyc_core.spice",)):
+    lines = [f".include {spice.header()}", f".include {spice.netlist()}",
+             f".include {spice.stdcells(folder, ['sg13g2_buf_4'])}"]
+    lines += [f".include {ROOT / 'spice' / name}" for name in spice_files]
+    return "\n".join(lines) + "\n"
+
+
+def supplies(vdd_source="{vdd}"):
+    """Supplies, references and bias current through their source impedances."""
+    return f"""
+* ---------------- supplies, references and bias ----------------
+vvdd    vdd       0 {vdd_source}
+vvdda   vdda      0 {vdd_source}
+vbench  vdd_bench 0 {vdd_source}
+vvrefp  vrefp_s   0 {REFP_V}
+vvrefn  vrefn_s   0 {REFN_V}
+vvcm    vcm_s     0 {VCM_V}
+rvrefp  vrefp_s   vrefp 100
+rvrefn  vrefn_s   vrefn 100
+rvcm    vcm_s     vcm   100
+ibias   0         ibias {IBIAS_A}
+ribias  ibias     0     {IBIAS_SHUNT_OHM}
+"""
+
+
+def inputs(vin_source_p, vin_source_n):
+    """Input sources about VCM through the source resistance."""
+    return f"""
+* ---------------- input through the source resistance ----------------
+vinp_s  vinp_s    0 {vin_source_p}
+vinn_s  vinn_s    0 {vin_source_n}
+rinp    vinp_s    vinp 1k
+rinn    vinn_s    vinn 1k
+"""
+
+
+def dc_input(vin):
+    return inputs(f"{VCM_V + vin / 2:.9f}", f"{VCM_V - vin / 2:.9f}")
+
+
+def driven(node, spans):
+    """A bench logic signal: PWL with 1 ns edges through 100 ohm into a kit buffer."""
+    return (f"v{node} {node}_s 0 pwl({phases.pwl(spans)})\n"
+            f"r{node} {node}_s {node}_r 100\n"
+            f"x{node} {node} {node}_r vdd_bench 0 sg13g2_buf_4\n")
+
+
+def phase_sources(schedule, names=phases.CONTROLS):
+    """Bench phases of a schedule, and CLK through 50 ohm."""
+    windows = schedule.windows()
+    lines = ["* ---------------- bench phases ----------------"]
+    lines += [driven(name.lower(), windows[name]) for name in names]
+    lines.append(f"vclk clk_s 0 pwl({phases.pwl(schedule.clock_windows())})")
+    lines.append("rclk clk_s clk 50")
+    return "\n".join(lines) + "\n"
+
+
+def core_instance():
+    controls = " ".join(name.lower() for name in phases.CONTROLS[10:])
+    return ("xcore vdd vdda 0 vinp vinn vrefp vrefn vcm ibias clk strobe\n"
+            "+ rstb 0 0 0 sin orst muxs bs1 bs0 p1 p1b p2 p2b\n"
+            f"+ {controls}\n"
+            "+ decp decm outp outn pincyc_core\n"
+            "* the register outputs drive the adder\n"
+            "cdecp   decp 0 5f\n"
+            "cdecm   decm 0 5f\n")
+
+
+def power(wave, time, start, end, vdd, average):
+    """Average power from every supply and bias pin over a window."""
+    total = 0.0
+    for name, volts in COUNTED.items():
+        total += -(vdd if volts == "vdd" else volts) * average(time, wave[name], start, end)
+    pin = wave["v(ibias)"] * (IBIAS_A - wave["v(ibias)"] / IBIAS_SHUNT_OHM)
+    return total + average(time, pin, start, end)

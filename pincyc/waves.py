@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------
+# waves.py : waveform reading and window measurements
+# ----------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise WaveError(f"{path}: holds no waveform")
+    header = lines[0].split()
+    if header[0] != "time":
+        raise WaveError(f"{path}: first column is {header[0]!r}, not time")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise WaveError(f"{path}: garbled line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(header):
+        raise WaveError(f"{path}: rows do not match the {len(header)} named columns")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
+        raise WaveError(f"{path}: non-finite values or time running backwards")
+    found = {"time": rows[:, 0]}
+    for name in names:
+        if name not in header:
+            raise WaveError(f"{path}: no column {name!r} (has {header})")
+        found[name] = rows[:, header.index(name)]
+    return found
+
+
+def average(time, value, start, end):
+    """Time average over [start, end] by the trapezoid rule."""
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveError(f"window {start:g} to {end:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
+
+
+def level(time, value, at, high):
+    """Logic level at one instant; a node between 20% and 80% of the swing is an error."""
+    if not time[0] <= at <= time[-1]:
+        raise WaveError(f"sample at {at:g} s lies outside the waveform")
+    volts = float(np.interp(at, time, value))
+    if volts > 0.8 * high:
+        return 1
+    if volts < 0.2 * high:
+        return 0
+    raise WaveError(f"{volts:.3f} V at {at:g} s is no logic level for {high:g} V")
+
+
+def code_error(codes, ideal):
+    """Largest |code - ideal| over matched lists."""
+    if not codes or len(codes) != len(ideal):
+        raise ValueError(f"{len(codes)} codes against {len(ideal)} ideal codes")
+    return max(abs(a - b) for a, b in zip(codes, ideal))
+
+
+def current_ratio(average_current, first_cycle_current):
+    """Average OTA current over a conversion over that of its first cycle."""
+    if not (math.isfinite(average_current) and math.isfinite(first_cycle_current)) or first_cycle_current <= 0:
+        raise ValueError(f"first-cycle current {first_cycle_current!r} A is not a positive current")
+    return average_current / first_cycle_current

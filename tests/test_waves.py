@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------
+# test_waves.py : window measurements on known signals
+# ----------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pincyc import waves
+
+
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+@pytest.fixture
+def square(tmp_path):
+    # 1 us period, -10 uA for the first 250 ns, -2 uA after
+    time = np.linspace(0, 4e-6, 4001)
+    current = np.where((time % 1e-6) < 0.25e-6, -10e-6, -2e-6)
+    logic = 1.2 * np.clip((time - 1.49e-6) / 20e-9, 0, 1)
+    path = tmp_path / "wave.dat"
+    write(path, ["time", "i(vvdd)", "v(decp)"], np.column_stack([time, current, logic]))
+    return path
+
+
+def test_average_of_square(square):
+    wave = waves.read_wrdata(square, ["i(vvdd)"])
+    found = waves.average(wave["time"], wave["i(vvdd)"], 0, 4e-6)
+    assert found == pytest.approx(-4e-6, rel=2e-3)
+    first = waves.average(wave["time"], wave["i(vvdd)"], 0, 0.25e-6)
+    assert first == pytest.approx(-10e-6, rel=2e-2)
+
+
+def test_window_outside_fails(square):
+    wave = waves.read_wrdata(square, ["i(vvdd)"])
+    with pytest.raises(waves.WaveError):
+        waves.average(wave["time"], wave["i(vvdd)"], 1e-6, 5e-6)
+
+
+def test_level_and_edge(square):
+    wave = waves.read_wrdata(square, ["v(decp)"])
+    assert waves.level(wave["time"], wave["v(decp)"], 1.4e-6, 1.2) == 0
+    assert waves.level(wave["time"], wave["v(decp)"], 1.6e-6, 1.2) == 1
+    with pytest.raises(waves.WaveError):
+        waves.level(wave["time"], wave["v(decp)"], 1.5e-6, 1.2)
+
+
+def test_missing_file_and_column(tmp_path, square):
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(tmp_path / "none.dat", ["v(decp)"])
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(square, ["v(decm)"])
+
+
+def test_garbled_file(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time v(decp)\n0 0\n1e-9 zz\n2e-9 1\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(path, ["v(decp)"])
+    path.write_text("time v(decp)\n0 0\n1e-9\n2e-9 1\n")
+    with pytest.raises(waves.WaveError):
+        waves.read_wrdata(path, ["v(decp)"])
+
+
+def test_code_error_picks_worst_in_both_orders():
+    assert waves.code_error([10, 20, 33], [10, 21, 30]) == 3
+    assert waves.code_error([33, 20, 10], [30, 21, 10]) == 3
+    assert waves.code_error([5, 9], [7, 9]) == 2
+    with pytest.raises(ValueError):
+        waves.code_error([1, 2], [1])
+    with pytest.raises(ValueError):
+        waves.code_error([], [])
+
+
+def test_current_ratio():
+    assert waves.current_ratio(4.2e-6, 10e-6) == pytest.approx(0.42)
+    with pytest.raises(ValueError):
+        waves.current_ratio(4.2e-6, 0.0)
+    with pytest.raises(ValueError):
+        waves.current_ratio(float("nan"), 10e-6)
