@@ -1,25 +1,29 @@
-ota_loop bench: OTA loop gain in the MDAC amplify configuration
+ota_loop bench: OTA loop gain in the MDAC amplify and hold configurations
 * ----------------------------------------------------------------
 * ota_loop.sp : differential and common-mode loop gain of the OTA
 * ----------------------------------------------------------------
 
 * Both loops are measured with Middlebrook's double injection, a
-* voltage run and a current run at the same break, and combined as
-* T = (Tv*Ti - 1)/(Tv + Ti + 2). The differential break sits between
-* each summing node and its OTA input, so the input capacitance stays
-* in the feedback factor. The common-mode break is the 0 V source
-* Vcmfb inside the OTA, between the CMFB capacitors (VCS) and the gates
-* of the top sources (VCTRL).
+* voltage run and a current run at the same break, combined as
+* T = (Tv*Ti - 1)/(Tv + Ti + 2), with Tv = -v(y)/v(x) and
+* Ti = i(y)/i(x) for currents into each side. The differential break
+* sits between each summing node (y) and its OTA input (x), so the
+* input capacitance stays in the feedback factor. The common-mode
+* break is the 0 V source Vcmfb inside the OTA, between the CMFB
+* capacitors (VCS, y) and the gates of the top sources (VCTRL, x).
 *
-* The switches are held statically in P2 (P1 = 0, P2 = vdd), with CR
-* in parallel with CS. That picture leaves out the charge exchange with
-* CR in P1, the clock feedthrough and charge injection of the CMFB
-* switches, the slewing of the first cycle, and the drift of VCTRL
-* between refreshes. It also needs a DC servo on VCTRL, since the
-* node has only capacitors in P2.
+* The switches are held statically. The amplify cases hold P2 (P1 = 0,
+* P2 = vdd), with CR in parallel with CS. The hold cases repeat every
+* set in P1 (P1 = vdd, P2 = 0), with CR away on its refresh and CS alone
+* closing the common-mode loop. That static picture leaves out the
+* charge sharing between CR and CS at each phase change, the clock
+* feedthrough and charge injection of the CMFB switches, slewing in the
+* first cycle, and the drift of VCTRL between refreshes. It also needs
+* a DC servo on VCTRL, since the node has only capacitors in both
+* phases.
 
-* ---------------- one amplify case ----------------
-* units: feedback and sampling capacitors per side, in 74.6 fF units
+* ---------------- one case ----------------
+* units: capacitors A and B per side, in 74.6 fF units
 .subckt loopcase vdd vcm0 bs1 bs0 p1 p1b p2 p2b units=1
 .param wu = {7u*sqrt(units)}
 ib     vdd    ibias  5u
@@ -57,45 +61,55 @@ lsrv   xota.vctrl srv 1e9
 bsrv   srv    0      v = max(0, min(v(vdd), v(vbp) + 10*((v(outp) + v(outn))/2 - v(vcm))))
 .ends
 
-* ---------------- supply, clocks and bias states ----------------
+* ---------------- supply, phases and bias states ----------------
 vsup   vdd    0      {vdd}
 vcm    vcm0   0      0.55
-vp1    p1     0      0
-vp1b   p1b    0      {vdd}
-vp2    p2     0      {vdd}
-vp2b   p2b    0      0
 vhi    hi     0      {vdd}
 vlo    lo     0      0
 
-* ---------------- cases: set units and bias state ----------------
-x16    vdd vcm0 hi hi p1 p1b p2 p2b loopcase units=16
-x8     vdd vcm0 hi hi p1 p1b p2 p2b loopcase units=8
-x4     vdd vcm0 lo hi p1 p1b p2 p2b loopcase units=4
-x2     vdd vcm0 lo hi p1 p1b p2 p2b loopcase units=2
-x1     vdd vcm0 lo lo p1 p1b p2 p2b loopcase units=1
+* ---------------- cases: phase, set units and bias state ----------------
+* amplify: P1 = lo, P2 = hi; hold: P1 = hi, P2 = lo
+xamp16  vdd vcm0 hi hi lo hi hi lo loopcase units=16
+xamp8   vdd vcm0 hi hi lo hi hi lo loopcase units=8
+xamp4   vdd vcm0 lo hi lo hi hi lo loopcase units=4
+xamp2   vdd vcm0 lo hi lo hi hi lo loopcase units=2
+xamp1   vdd vcm0 lo lo lo hi hi lo loopcase units=1
+xhold16 vdd vcm0 hi hi hi lo lo hi loopcase units=16
+xhold8  vdd vcm0 hi hi hi lo lo hi loopcase units=8
+xhold4  vdd vcm0 lo hi hi lo lo hi loopcase units=4
+xhold2  vdd vcm0 lo hi hi lo lo hi loopcase units=2
+xhold1  vdd vcm0 lo lo hi lo lo hi loopcase units=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set cases = ( amp16 amp8 amp4 amp2 amp1 hold16 hold8 hold4 hold2 hold1 )
 
 * ---------------- operating point ----------------
+* Stop at once without an operating point, since every AC run would
+* repeat the failed search.
+let opdone = 0
 op
-let vcmi_v        = v(x16.vcmi)
-let ota_full_ua   = i(v.x16.vmeas)*1e6
-let ota_half_ua   = i(v.x4.vmeas)*1e6
-let ota_quarter_ua = i(v.x1.vmeas)*1e6
-let vctrl_vbp_mv  = (v(x16.xota.vctrl) - v(x16.vbp))*1e3
-print v(x16.outp) v(x16.outn) v(x1.outp) v(x1.outn) v(x16.inn) v(x16.xota.vctrl) v(x16.vbp)
+let opdone = length(v(xamp16.vcmi))
+if opdone = 0
+  echo Error: no operating point and no loop gains
+  quit
+end
+let vcmi_v         = v(xamp16.vcmi)
+let ota_full_ua    = i(v.xamp16.vmeas)*1e6
+let ota_half_ua    = i(v.xamp4.vmeas)*1e6
+let ota_quarter_ua = i(v.xamp1.vmeas)*1e6
+let vctrl_vbp_mv   = (v(xamp16.xota.vctrl) - v(xamp16.vbp))*1e3
 print vcmi_v ota_full_ua ota_half_ua ota_quarter_ua vctrl_vbp_mv
 
 * ---------------- differential runs, voltage then current ----------------
-foreach case 16 8 4 2 1
+foreach case $cases
   alter @v.x{$case}.vdp[acmag] = 1
   alter @v.x{$case}.vdn[acmag] = 1
 end
 ac dec 20 1k 2g
-foreach case 16 8 4 2 1
+foreach case $cases
   alter @v.x{$case}.vdp[acmag] = 0
   alter @v.x{$case}.vdn[acmag] = 0
   alter @i.x{$case}.idp[acmag] = 1
@@ -104,13 +118,13 @@ end
 ac dec 20 1k 2g
 
 * ---------------- common-mode runs, voltage then current ----------------
-foreach case 16 8 4 2 1
+foreach case $cases
   alter @i.x{$case}.idp[acmag] = 0
   alter @i.x{$case}.idn[acmag] = 0
   alter @v.x{$case}.xota.vcmfb[acmag] = 1
 end
 ac dec 20 1k 2g
-foreach case 16 8 4 2 1
+foreach case $cases
   alter @v.x{$case}.xota.vcmfb[acmag] = 0
   alter @i.x{$case}.icm[acmag] = 1
 end
@@ -118,17 +132,17 @@ ac dec 20 1k 2g
 
 * ---------------- loop gains ----------------
 * ac1 to ac4 are the four runs above, in order
-foreach case 16 8 4 2 1
+foreach case $cases
   let tv = -ac1.v(x{$case}.sump)/ac1.v(x{$case}.inn)
   let k  = ac2.i(v.x{$case}.vdp)
   let ti = k/(1 - k)
   let t  = (tv*ti - 1)/(tv + ti + 2)
-  wrdata loop_diff_set{$case}.dat t
+  wrdata loop_diff_{$case}.dat t
   let tv = -ac3.v(x{$case}.xota.vcs)/ac3.v(x{$case}.xota.vctrl)
   let k  = ac4.i(v.x{$case}.xota.vcmfb)
   let ti = k/(1 - k)
   let t  = (tv*ti - 1)/(tv + ti + 2)
-  wrdata loop_cm_set{$case}.dat t
+  wrdata loop_cm_{$case}.dat t
 end
 .endc
 .end

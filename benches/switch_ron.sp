@@ -1,3 +1,5 @@
+switch_ron bench: on-resistance of the MDAC top-plate switches
+* ----------------------------------------------------------------
 * switch_ron.sp : on-resistance of the MDAC top-plate switches
 * ----------------------------------------------------------------
 * One mdac_switches copy per gate type, every terminal on cm except
@@ -6,7 +8,7 @@
 * both sides). ORST and the mux are printed as drawn.
 * ----------------------------------------------------------------
 
-.param vdd=1.2
+
 
 * ---------------------------------------------------------------- sources
 vsup  vdd 0  {vdd}

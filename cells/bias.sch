@@ -13,7 +13,7 @@ C {opin.sym} -400 -600 0 0 {name=p6 lab=VBN}
 C {opin.sym} -400 -560 0 0 {name=p7 lab=VBNC}
 C {opin.sym} -400 -520 0 0 {name=p8 lab=VCMI}
 T {Ports} -440 -900 0 0 0.3 0.3 {}
-T {Input diode, two OTA sink units for 5 uA} 0 -980 0 0 0.3 0.3 {}
+T {Input diode, two 2.5 uA units} 0 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=MN1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -630 0 0 {name=l9 sig_type=std_logic lab=SI}
 C {lab_pin.sym} -20 -600 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -570 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -600 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {VBP, one tail unit, 2.5 uA} 300 -980 0 0 0.3 0.3 {}
+T {VBP reference, 2.5 uA} 300 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=MN4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -830 0 0 {name=l13 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 280 -800 0 0 {name=l14 sig_type=std_logic lab=IBIAS}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 320 -270 0 0 {name=l29 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 280 -300 0 0 {name=l30 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 320 -330 0 0 {name=l31 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 320 -300 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {VBN, one sink unit behind a cascode, 2.5 uA} 600 -980 0 0 0.3 0.3 {}
+T {VBN reference, 2.5 uA} 600 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MP4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -770 0 0 {name=l33 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 580 -800 0 0 {name=l34 sig_type=std_logic lab=VSS}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 620 -230 0 0 {name=l53 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 580 -200 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -170 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -200 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {VBNC, weak diode at 1.25 uA} 900 -980 0 0 0.3 0.3 {}
+T {VBNC, weak diode at 1.5 uA, for the VBN cascode} 900 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=MP7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -770 0 0 {name=l57 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 880 -800 0 0 {name=l58 sig_type=std_logic lab=VSS}
@@ -102,18 +102,18 @@ C {lab_pin.sym} 920 -530 0 0 {name=l65 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 880 -500 0 0 {name=l66 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 -470 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -500 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {VBPC, weak diode at 1.25 uA} 1200 -980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP9 l=6u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBPC, replica of the output cascode below 0.23 V of IR drop} 1200 -980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP9 l=1u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -770 0 0 {name=l69 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1180 -800 0 0 {name=l70 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1220 -830 0 0 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -830 0 0 {name=l71 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 1220 -800 0 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=MN10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l73 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1180 -600 0 0 {name=l74 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1220 -570 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -600 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {VCMI replica diode at 5 uA} 1500 -980 0 0 0.3 0.3 {}
+T {VCMI replica diode at 5.6 uA} 1500 -980 0 0 0.3 0.3 {}
 T {The diode sinks the bottom-plate charge, and CD1 holds VCMI between phases} 1500 -950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MP10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -770 0 0 {name=l77 sig_type=std_logic lab=S5}
@@ -145,3 +145,13 @@ C {lab_pin.sym} 0 30 0 0 {name=l96 sig_type=std_logic lab=VBP}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l97 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 200 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1400 -800 0 0 {name=R1 w=0.5e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=3 m=1}
+C {lab_pin.sym} 1400 -830 0 0 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1400 -770 0 0 {name=l100 sig_type=std_logic lab=VR}
+T {16u/2u in 8u fingers, the OTA tail and top sources copy this density} 360 -420 0 0 0.2 0.2 {}
+T {6u/1u: density of the OTA output cascode} 360 -320 0 0 0.2 0.2 {}
+T {6u/2u: 2.5 uA, a sink unit carries 1.5 times this} 660 -320 0 0 0.2 0.2 {}
+T {3u/1u: at the triode edge, so X3 follows the folding node} 660 -420 0 0 0.2 0.2 {}
+T {2.6u/1u: density of MCP1 at full bias} 1260 -820 0 0 0.2 0.2 {}
+T {rhigh 0.5u x 15u, 4 segments, 180 kOhm: 0.23 V VSD for the top sources} 1460 -850 0 0 0.2 0.2 {}
+T {6.5u/2u: 0.30 V at tt} 1560 -520 0 0 0.2 0.2 {}

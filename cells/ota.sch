@@ -171,9 +171,9 @@ C {lab_pin.sym} 620 70 0 0 {name=l113 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 580 100 0 0 {name=l114 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} 620 130 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {Tail 2.5 uA per unit, top sources 1.25 uA per unit on VCTRL} 0 -600 0 0 0.3 0.3 {}
-T {Folding sinks 2.5 uA per unit, L=4u for matching and low gm} 0 -40 0 0 0.3 0.3 {}
-T {Input pair in its own well, L=2u for low |Vt|, 24 um2 each for offset} 900 -800 0 0 0.3 0.3 {}
+T {Tail 3.7 uA per unit, top sources 1.9 uA per unit on VCTRL} 0 -600 0 0 0.3 0.3 {}
+T {Folding sinks 3.7 uA per unit} 0 -40 0 0 0.3 0.3 {}
+T {Input pair in its own well, L=2u for low |Vt|} 900 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -670 0 0 {name=l117 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 880 -700 0 0 {name=l118 sig_type=std_logic lab=INP}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1120 -670 0 0 {name=l121 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1080 -700 0 0 {name=l122 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1120 -730 0 0 {name=l123 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1120 -700 0 0 {name=l124 sig_type=std_logic lab=TAIL}
-T {Cascodes, VBPC and VBNC from the bias cell} 900 -500 0 0 0.3 0.3 {}
+T {Cascodes, VBPC from the bias cell, NMOS gates from the boost amplifiers (VBNC unused)} 900 -500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MCP1 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 0 {name=l125 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 880 -400 0 0 {name=l126 sig_type=std_logic lab=VBPC}
@@ -280,7 +280,7 @@ C {lab_pin.sym} 2420 -830 0 0 {name=l191 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -800 0 0 {name=l192 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2420 -770 0 0 {name=l193 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2420 -800 0 0 {name=l194 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=MAP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=MAP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -630 0 0 {name=l195 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 2380 -600 0 0 {name=l196 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2420 -570 0 0 {name=l197 sig_type=std_logic lab=VSS}
@@ -290,8 +290,20 @@ C {lab_pin.sym} 2620 -830 0 0 {name=l199 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2580 -800 0 0 {name=l200 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 2620 -770 0 0 {name=l201 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2620 -800 0 0 {name=l202 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=MAN l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -600 0 0 {name=MAN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -630 0 0 {name=l203 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 2580 -600 0 0 {name=l204 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2620 -570 0 0 {name=l205 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 -600 0 0 {name=l206 sig_type=std_logic lab=VSS}
+T {4u/0.13u: a few mV at 11 uA} 60 -820 0 0 0.2 0.2 {}
+T {22u/2u in 11u fingers like MP2, wider fingers shift Vt by 20 mV} 60 -720 0 0 0.2 0.2 {}
+T {8.8u/2u: 1.9 uA near VCTRL = VBP, same finger density as MT} 60 -620 0 0 0.2 0.2 {}
+T {7.3u/2u: 3.7 uA, about 0.1 V of VDS margin at tt} 60 -120 0 0 0.2 0.2 {}
+T {4u/0.13u switch} 60 80 0 0 0.2 0.2 {}
+T {16u/2u: 85 uS at 7.3 uA, 32 um2 for offset, 235 fF input} 960 -720 0 0 0.2 0.2 {}
+T {16u/1u: 0.14 V saturation voltage at 7.6 uA} 960 -420 0 0 0.2 0.2 {}
+T {16u/2u: gm/gds near 30, boosted by MAP and MAN} 960 -220 0 0 0.2 0.2 {}
+T {4u/2u: 0.8 uA from VBP} 2460 -820 0 0 0.2 0.2 {}
+T {2u/2u: FP one VGS up, about 0.26 V, keeps the sinks saturated when hot} 2460 -620 0 0 0.2 0.2 {}
+T {7u x 7u, 74.6 fF sense} 1560 -820 0 0 0.2 0.2 {}
+T {5u x 5u, 40 fF transfer} 1560 -620 0 0 0.2 0.2 {}

@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 SETS = (16, 8, 4, 2, 1)
+PHASES = ("amp", "hold")
+CASES = tuple(f"{phase}{units}" for phase in PHASES for units in SETS)
 LOOPS = (("diff", "pm_deg"), ("cm", "cm_pm_deg"))
 
 
@@ -84,10 +86,10 @@ def worst(margins):
 
 def margins(folder, loop):
     found = {}
-    for units in SETS:
-        path = Path(folder) / f"loop_{loop}_set{units}.dat"
+    for case in CASES:
+        path = Path(folder) / f"loop_{loop}_{case}.dat"
         try:
-            found[units] = phase_margin(*read_loop(path))
+            found[case] = phase_margin(*read_loop(path))
         except LoopError as error:
             if str(error).startswith(str(path)):
                 raise
@@ -107,9 +109,9 @@ def main():
         return 1
 
     for loop, figure in LOOPS:
-        for units, (margin, crossover) in tables[loop].items():
-            print(f"# {loop} set {units}: {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
-        value, _ = worst({units: margin for units, (margin, _) in tables[loop].items()})
+        for case, (margin, crossover) in tables[loop].items():
+            print(f"# {loop} {case}: {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
+        value, _ = worst({case: margin for case, (margin, _) in tables[loop].items()})
         print(f"{figure} = {value:.2f}")
     return 0
 
