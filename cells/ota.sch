@@ -30,7 +30,7 @@ C {lab_pin.sym} -240 -700 0 0 {name=l3 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} -160 -700 0 0 {name=l4 sig_type=std_logic lab=BS1B}
 T {Bias state complements} -300 -880 0 0 0.3 0.3 {}
 T {Unit cells, k=0 always on, k=1 on BS0, k=2,3 on BS1} 0 -980 0 0 0.3 0.3 {}
-T {Source switches keep every gate bias fixed, so VCTRL and the unit currents hold across bias states} 0 -950 0 0 0.3 0.3 {}
+T {Only unit 0 top sources sit on VCTRL. Switched units use VBP, so turning a unit on cannot kick the floating CMFB node} 0 -950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MSP0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 0 {name=l5 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} -20 -800 0 0 {name=l6 sig_type=std_logic lab=VSS}
@@ -41,12 +41,12 @@ C {lab_pin.sym} 20 -670 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 -700 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -730 0 0 {name=l11 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} 20 -700 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MUP0 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MUP0 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 0 {name=l13 sig_type=std_logic lab=UP}
 C {lab_pin.sym} -20 -600 0 0 {name=l14 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 20 -630 0 0 {name=l15 sig_type=std_logic lab=SP0}
 C {lab_pin.sym} 20 -600 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MUN0 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MUN0 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -470 0 0 {name=l17 sig_type=std_logic lab=UN}
 C {lab_pin.sym} -20 -500 0 0 {name=l18 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 20 -530 0 0 {name=l19 sig_type=std_logic lab=SP0}
@@ -76,14 +76,14 @@ C {lab_pin.sym} 220 -670 0 0 {name=l37 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 180 -700 0 0 {name=l38 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 -730 0 0 {name=l39 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 220 -700 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MUP1 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -600 0 0 {name=MUP1 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -570 0 0 {name=l41 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 180 -600 0 0 {name=l42 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 180 -600 0 0 {name=l42 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 -630 0 0 {name=l43 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 220 -600 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MUN1 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MUN1 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -470 0 0 {name=l45 sig_type=std_logic lab=UN}
-C {lab_pin.sym} 180 -500 0 0 {name=l46 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 180 -500 0 0 {name=l46 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 220 -530 0 0 {name=l47 sig_type=std_logic lab=SP1}
 C {lab_pin.sym} 220 -500 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -100 0 0 {name=MBP1 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,14 +111,14 @@ C {lab_pin.sym} 420 -670 0 0 {name=l65 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 380 -700 0 0 {name=l66 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 420 -730 0 0 {name=l67 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 420 -700 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MUP2 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MUP2 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 0 {name=l69 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 380 -600 0 0 {name=l70 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 380 -600 0 0 {name=l70 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 420 -630 0 0 {name=l71 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 420 -600 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MUN2 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -500 0 0 {name=MUN2 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -470 0 0 {name=l73 sig_type=std_logic lab=UN}
-C {lab_pin.sym} 380 -500 0 0 {name=l74 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 380 -500 0 0 {name=l74 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 420 -530 0 0 {name=l75 sig_type=std_logic lab=SP2}
 C {lab_pin.sym} 420 -500 0 0 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -100 0 0 {name=MBP2 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -146,14 +146,14 @@ C {lab_pin.sym} 620 -670 0 0 {name=l93 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 580 -700 0 0 {name=l94 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -730 0 0 {name=l95 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 620 -700 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MUP3 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MUP3 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -570 0 0 {name=l97 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 580 -600 0 0 {name=l98 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 580 -600 0 0 {name=l98 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -630 0 0 {name=l99 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 620 -600 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MUN3 l=2u w=8.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=MUN3 l=2u w=11.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -470 0 0 {name=l101 sig_type=std_logic lab=UN}
-C {lab_pin.sym} 580 -500 0 0 {name=l102 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 580 -500 0 0 {name=l102 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -530 0 0 {name=l103 sig_type=std_logic lab=SP3}
 C {lab_pin.sym} 620 -500 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=MBP3 l=2u w=7.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 620 70 0 0 {name=l113 sig_type=std_logic lab=SN3}
 C {lab_pin.sym} 580 100 0 0 {name=l114 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} 620 130 0 0 {name=l115 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 100 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {Tail 3.7 uA per unit, top sources 1.9 uA per unit on VCTRL} 0 -600 0 0 0.3 0.3 {}
+T {Tail 3.7 uA per unit, top sources 1.9 uA per unit} 0 -600 0 0 0.3 0.3 {}
 T {Folding sinks 3.7 uA per unit} 0 -40 0 0 0.3 0.3 {}
 T {Input pair in its own well, L=2u for low |Vt|} 900 -800 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=M1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -219,13 +219,13 @@ C {lab_pin.sym} 1500 -570 0 0 {name=l146 sig_type=std_logic lab=RBP}
 C {sg13g2_pr/cap_cmim.sym} 1700 -600 0 0 {name=CR2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -630 0 0 {name=l147 sig_type=std_logic lab=RTN}
 C {lab_pin.sym} 1700 -570 0 0 {name=l148 sig_type=std_logic lab=RBN}
-T {VCM side is NMOS only, L=1u for low Vt} 1500 -450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MR1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3u/0.13u on the CR and VCTRL side: their channel charge shifts the output common mode, about 25 mV with 1u devices} 1500 -450 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 0 {name=l149 sig_type=std_logic lab=RTP}
 C {lab_pin.sym} 1480 -300 0 0 {name=l150 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1520 -270 0 0 {name=l151 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1520 -300 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MR3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -70 0 0 {name=l153 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 1480 -100 0 0 {name=l154 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1520 -130 0 0 {name=l155 sig_type=std_logic lab=VBP}
@@ -240,17 +240,17 @@ C {lab_pin.sym} 1520 330 0 0 {name=l161 sig_type=std_logic lab=RTP}
 C {lab_pin.sym} 1480 300 0 0 {name=l162 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1520 270 0 0 {name=l163 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1520 300 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MR9 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MR9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 530 0 0 {name=l165 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 1480 500 0 0 {name=l166 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1520 470 0 0 {name=l167 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1520 500 0 0 {name=l168 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -300 0 0 {name=MR2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -300 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -330 0 0 {name=l169 sig_type=std_logic lab=RTN}
 C {lab_pin.sym} 1880 -300 0 0 {name=l170 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 1920 -270 0 0 {name=l171 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1920 -300 0 0 {name=l172 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=MR4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -100 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -70 0 0 {name=l173 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 1880 -100 0 0 {name=l174 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1920 -130 0 0 {name=l175 sig_type=std_logic lab=VBP}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 1920 330 0 0 {name=l181 sig_type=std_logic lab=RTN}
 C {lab_pin.sym} 1880 300 0 0 {name=l182 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1920 270 0 0 {name=l183 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1920 300 0 0 {name=l184 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MR10 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 500 0 0 {name=MR10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 0 {name=l185 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 1880 500 0 0 {name=l186 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1920 470 0 0 {name=l187 sig_type=std_logic lab=VCS}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 2620 -570 0 0 {name=l205 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2620 -600 0 0 {name=l206 sig_type=std_logic lab=VSS}
 T {4u/0.13u: a few mV at 11 uA} 60 -820 0 0 0.2 0.2 {}
 T {22u/2u in 11u fingers like MP2, wider fingers shift Vt by 20 mV} 60 -720 0 0 0.2 0.2 {}
-T {8.8u/2u: 1.9 uA near VCTRL = VBP, same finger density as MT} 60 -620 0 0 0.2 0.2 {}
+T {11.6u/2u: 1.9 uA at VBP, just below the sink less half the tail, so unit 0 trims the rest} 60 -620 0 0 0.2 0.2 {}
 T {7.3u/2u: 3.7 uA, about 0.1 V of VDS margin at tt} 60 -120 0 0 0.2 0.2 {}
 T {4u/0.13u switch} 60 80 0 0 0.2 0.2 {}
 T {16u/2u: 85 uS at 7.3 uA, 32 um2 for offset, 235 fF input} 960 -720 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ def read_inputs(path=INPUTS):
 
 
 def deck(vin, strobe_ns, folder):
-    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
+    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns, preset=True)
     stop = float(schedule.stop_ns) + 2
     return f"""pincyc convert: one conversion of {vin:+.6f} V
 {rig.includes(folder)}{rig.supplies()}{rig.dc_input(vin)}
@@ -58,7 +58,7 @@ def decisions_of(wave, schedule, vdd, conversion=0):
 
 def measure(path, vin, strobe_ns, vdd):
     """Decisions, code, supply power and OTA currents of one run."""
-    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
+    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns, preset=True)
     wave = waves.read_wrdata(path, PROBES)
     time = wave["time"]
     decisions = decisions_of(wave, schedule, vdd)

@@ -14,6 +14,9 @@ CLOCKS = 12
 LAST_AMPLIFY = (1, 2, 3, 4, 10)
 PIECES = len(LAST_AMPLIFY)
 
+# bench-only preset: P1 and P2 together at the start put VCM - VBP on the CMFB capacitors
+PRESET_NS = 30
+
 # strobe ends after the CLK fall that registers the decision
 STROBE_END_NS = 100
 STROBE_RANGE_NS = (150, 355)
@@ -26,7 +29,7 @@ CONTROLS = ["SIN", "ORST", "MUXS", "BS1", "BS0", "P1", "P1B", "P2", "P2B", "STRO
 class Schedule:
     """Phase windows of a run: reset clocks first, then one conversion (clocks 1 to 12)."""
 
-    def __init__(self, reset_clocks=2, strobe_ns=355, conversions=1, period_ns=PERIOD_NS):
+    def __init__(self, reset_clocks=2, strobe_ns=355, conversions=1, period_ns=PERIOD_NS, preset=False):
         if not STROBE_RANGE_NS[0] <= strobe_ns <= STROBE_RANGE_NS[1]:
             raise ValueError(f"strobe at {strobe_ns} ns lies outside {STROBE_RANGE_NS}")
         if reset_clocks < 1 or conversions < 1:
@@ -38,6 +41,7 @@ class Schedule:
         self.conversions = conversions
         self.period_ns = Fraction(period_ns)
         self.half_ns = self.period_ns / 2
+        self.preset = preset
 
     def start(self, clock, conversion=0):
         """Start of conversion clock 1..12 in ns from the run's start."""
@@ -63,6 +67,9 @@ class Schedule:
         high = {name: [] for name in CONTROLS}
         for conversion in range(self.conversions):
             self._conversion(high, conversion)
+        if self.preset:
+            high["P1"].append((Fraction(0), Fraction(PRESET_NS)))
+            high["P2"].append((Fraction(0), Fraction(PRESET_NS)))
         high["P1B"] = complement(high["P1"], self.stop_ns)
         high["P2B"] = complement(high["P2"], self.stop_ns)
         return {name: merge(spans) for name, spans in high.items()}

@@ -14,7 +14,7 @@ CONTROLS = [name for name in phases.CONTROLS if name != "STROBE"]
 
 
 def deck(folder, slow):
-    schedule = phases.Schedule(period_ns=phases.PERIOD_NS * slow)
+    schedule = phases.Schedule(period_ns=phases.PERIOD_NS * slow, preset=True)
     stop = float(schedule.start(3))
     amplify = [schedule.phase(1, "P2")]
     rest = phases.complement(amplify, schedule.stop_ns)
@@ -49,7 +49,7 @@ wrdata {folder}/settle.dat {' '.join(PROBES)}
 
 def residue(path, slow):
     """Differential output 1 ns before the first amplify phase's early phase ends."""
-    schedule = phases.Schedule(period_ns=phases.PERIOD_NS * slow)
+    schedule = phases.Schedule(period_ns=phases.PERIOD_NS * slow, preset=True)
     wave = waves.read_wrdata(path, PROBES)
     at = (float(schedule.phase(1, "P2E")[1]) - 1) * 1e-9
     difference = wave["v(outp)"] - wave["v(outn)"]

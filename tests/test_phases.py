@@ -60,3 +60,10 @@ def test_strobe_outside_range_fails(strobe):
 def test_pwl_rises_at_window_start():
     text = phases.pwl([(100, 200)])
     assert text.startswith("0.0000n 0 100.0000n 0 101.0000n {vdd} 200.0000n {vdd} 201.0000n 0")
+
+
+def test_preset_overlaps_only_at_start():
+    windows = phases.Schedule(preset=True).windows()
+    together = overlaps(windows["P1"], windows["P2"])
+    assert together == [((0, windows["P1"][0][1]), (0, phases.PRESET_NS))]
+    assert windows["P2B"][0][0] == phases.PRESET_NS + phases.EDGE_NS
