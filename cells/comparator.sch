@@ -101,3 +101,13 @@ C {lab_pin.sym} 1040 -60 0 1 {name=p63 sig_type=std_logic lab=OUTP}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 40 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 960 40 0 0 {name=p64 sig_type=std_logic lab=LB}
 C {lab_pin.sym} 1040 40 0 1 {name=p65 sig_type=std_logic lab=OUTN}
+T {kickback hold capacitors} 0 520 0 0 0.3 0.3 {}
+T {The multiplexer leaves the inputs at several kohm, so the} 0 540 0 0 0.25 0.25 {}
+T {strobe kicked a bare input by 100 mV and flipped a 276 mV} 0 555 0 0 0.25 0.25 {}
+T {decision. 9u x 9u (123 fF) per input, 246 fF per node with two.} 0 570 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 640 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 610 0 1 {name=p70 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 0 670 0 1 {name=p71 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 150 640 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 610 0 1 {name=p72 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 150 670 0 1 {name=p73 sig_type=std_logic lab=VSS}

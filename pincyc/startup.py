@@ -7,7 +7,7 @@ import sys
 from . import convert, correction, phases, rig, spice, waves
 
 RAMP_NS = (100, 1100)
-RESET_CLOCKS = 3
+RESET_CLOCKS = 12
 RELEASE_NS = 2000
 INPUTS_V = (0.2718, -0.3141)
 PROBES = ["v(decp)", "v(decm)"]
