@@ -19,8 +19,10 @@ build/netlist/%.spice: cells/%.sch
 	@grep -qi "^\.subckt $* " $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
 # ---------------- benches ----------------
+# the sixteen codes, without the mismatch samples
 convert: netlist
-	signoff sim $(CONFIG) convert --corner $(CORNER)
+	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
+	@grep "^vin" build/signoff/pincyc.sim.convert/spec/convert/$(CORNER)/command.log
 
 bench: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -162,3 +162,16 @@ with estimated wire loads, through ``signoff sim`` or ``signoff run``.
      - ``comparator`` at ss_cold, 1 mV overdrive
      - 0.99 ns (high comparator) and 1.36 ns (low comparator) from the
        strobe, against 40 ns
+   * - R3
+     - ``convert`` at tt, +/-125.0 mV with the strobe at 150 and 355 ns
+     - codes 384, 384, 640 and 640 against ideal 384 and 640; at ss_cold
+       the same inputs give 394, 395, 629 and 630, because the residue
+       then clips at the OTA swing (corners are open)
+   * - R6
+     - ``tests/test_correction.py``, a weighted sum of exactly 512.5
+     - 513, with round half to even giving 512
+   * - R8
+     - ``convert`` CPU time of its sixteen conversions, one ngspice thread
+       each, written to the bench log by every run
+     - 2715 s at tt and 2309 s at ss_cold, against 600 s per corner; the
+       budget is missed by four times and stays open

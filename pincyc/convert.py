@@ -22,7 +22,7 @@ def read_inputs(path=INPUTS):
     return [(float(row["vin_v"]), float(row["strobe_ns"])) for row in rows]
 
 
-def deck(vin, strobe_ns, folder):
+def deck(vin, strobe_ns, folder, step=spice.STEP_LIMITS[0]):
     schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns, preset=True)
     stop = float(schedule.stop_ns) + 2
     return f"""pincyc convert: one conversion of {vin:+.6f} V
@@ -32,17 +32,7 @@ def deck(vin, strobe_ns, folder):
 {rig.phase_sources(schedule)}
 * ---------------- converter ----------------
 {rig.core_instance()}
-.tran 2n {stop:.3f}n 0 10n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {' '.join(PROBES)}
-run
-wrdata {folder}/convert.dat {' '.join(PROBES)}
-.endc
-.end
-"""
+{rig.transient(stop, step, folder / "convert.dat", PROBES)}"""
 
 
 def decisions_of(wave, schedule, vdd, conversion=0):
@@ -75,8 +65,8 @@ def one(index, vin, strobe_ns, base, vdd):
     folder = base / f"run_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "convert.sp"
-    deck_path.write_text(deck(vin, strobe_ns, folder))
-    spice.run(deck_path, folder / "convert.log", [folder / "convert.dat"])
+    spice.run_steps(lambda step: deck(vin, strobe_ns, folder, step), deck_path, folder / "convert.log",
+                    [folder / "convert.dat"])
     return measure(folder / "convert.dat", vin, strobe_ns, vdd)
 
 
@@ -111,8 +101,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, waves.WaveError, ValueError, KeyError, OSError) as error:
-        print(f"convert failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main(main, "convert")

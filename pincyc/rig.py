@@ -96,3 +96,18 @@ def power(wave, time, start, end, vdd, average):
         total += -(vdd if volts == "vdd" else volts) * average(time, wave[name], start, end)
     pin = wave["v(ibias)"] * (IBIAS_A - wave["v(ibias)"] / IBIAS_SHUNT_OHM)
     return total + average(time, pin, start, end)
+
+
+def transient(stop_ns, step, data, probes):
+    """Transient to stop_ns, writing the probes to data as a table."""
+    return f""".tran 2n {stop_ns:.3f}n 0 {step}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {' '.join(probes)}
+run
+wrdata {data} {' '.join(probes)}
+.endc
+.end
+"""

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------
 # settle.py : first-cycle settling of the MDAC
 # ----------------------------------------------------------------
-import os
 import sys
 
 from . import correction, phases, rig, spice, waves
@@ -13,7 +12,7 @@ PROBES = ["v(outp)", "v(outn)"]
 CONTROLS = [name for name in phases.CONTROLS if name != "STROBE"]
 
 
-def deck(folder, slow):
+def deck(folder, slow, step=spice.STEP_LIMITS[0]):
     schedule = phases.Schedule(period_ns=phases.PERIOD_NS * slow, preset=True)
     stop = float(schedule.start(3))
     amplify = [schedule.phase(1, "P2")]
@@ -30,21 +29,13 @@ xmdac vdd vdda 0 vinp vinn outp outn vrefp vrefn vcm vcmi
 + vbp vbpc vbn vbnc cmpp cmpn sin orst muxs dacp 0 dacz bs1 bs0 p1 p1b p2 p2b
 + {controls}
 + mdac
-* comparator inputs behind the multiplexer
-ccmpp cmpp 0 10f
-ccmpn cmpn 0 10f
+* the two comparators' input capacitors behind the multiplexer
+xcmpp1 cmpp 0 cap_cmim w=9u l=9u
+xcmpp2 cmpp 0 cap_cmim w=9u l=9u
+xcmpn1 cmpn 0 cap_cmim w=9u l=9u
+xcmpn2 cmpn 0 cap_cmim w=9u l=9u
 
-.tran 2n {stop:.3f}n 0 10n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {' '.join(PROBES)}
-run
-wrdata {folder}/settle.dat {' '.join(PROBES)}
-.endc
-.end
-"""
+{rig.transient(stop, step, folder / "settle.dat", PROBES)}"""
 
 
 def residue(path, slow):
@@ -67,8 +58,8 @@ def main():
     for slow in (1, SLOW):
         folder = base / f"clock_{slow}"
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / "settle.sp").write_text(deck(folder, slow))
-        spice.run(folder / "settle.sp", folder / "settle.log", [folder / "settle.dat"])
+        spice.run_steps(lambda step: deck(folder, slow, step), folder / "settle.sp", folder / "settle.log",
+                        [folder / "settle.dat"])
         found[slow] = residue(folder / "settle.dat", slow)
     print(f"first residue {found[1]:+.6f} V at 1.2 MHz, {found[SLOW]:+.6f} V at 1/{SLOW} of it",
           file=sys.stderr)
@@ -76,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, waves.WaveError, ValueError, KeyError, OSError) as error:
-        print(f"mdac_settle failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main(main, "mdac_settle")

@@ -2,7 +2,6 @@
 # startup.py : supply ramp, reset and two conversions
 # ----------------------------------------------------------------
 import os
-import sys
 
 from . import convert, correction, phases, rig, spice, waves
 
@@ -13,7 +12,7 @@ INPUTS_V = (0.2718, -0.3141)
 PROBES = ["v(decp)", "v(decm)"]
 
 
-def deck(folder, schedule):
+def deck(folder, schedule, step=spice.STEP_LIMITS[0]):
     stop = float(schedule.stop_ns) + 2
     ramp = f"pwl({RAMP_NS[0]}n 0 {RAMP_NS[1]}n {{vdd}})"
     change = float(schedule.start(phases.CLOCKS, 0))
@@ -27,25 +26,15 @@ def deck(folder, schedule):
 {rig.phase_sources(schedule)}
 * ---------------- converter ----------------
 {rig.core_instance()}
-.tran 2n {stop:.3f}n 0 10n
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {' '.join(PROBES)}
-run
-wrdata {folder}/startup.dat {' '.join(PROBES)}
-.endc
-.end
-"""
+{rig.transient(stop, step, folder / "startup.dat", PROBES)}"""
 
 
 def main():
     folder = spice.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, conversions=len(INPUTS_V))
-    (folder / "startup.sp").write_text(deck(folder, schedule))
-    spice.run(folder / "startup.sp", folder / "startup.log", [folder / "startup.dat"])
+    spice.run_steps(lambda step: deck(folder, schedule, step), folder / "startup.sp", folder / "startup.log",
+                    [folder / "startup.dat"])
     wave = waves.read_wrdata(folder / "startup.dat", PROBES)
     codes, ideal = [], []
     for conversion, vin in enumerate(INPUTS_V):
@@ -57,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, waves.WaveError, ValueError, KeyError, OSError) as error:
-        print(f"startup failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.main(main, "startup")

@@ -1,0 +1,46 @@
+# ----------------------------------------------------------------
+# test_spice.py : step-limit retries of the command benches
+# ----------------------------------------------------------------
+import pytest
+
+from pincyc import spice
+
+
+def fake_runs(monkeypatch, stops):
+    seen = []
+
+    def run(deck, log, outputs):
+        seen.append(open(deck).read())
+        if len(seen) <= stops:
+            raise spice.StepError("Timestep too small")
+
+    monkeypatch.setattr(spice, "run", run)
+    return seen
+
+
+def test_second_limit_used_after_a_stop(tmp_path, monkeypatch):
+    seen = fake_runs(monkeypatch, 1)
+    assert spice.run_steps(lambda step: f".tran 2n 1u 0 {step}", tmp_path / "a.sp", tmp_path / "a.log", []) == 2
+    assert seen == [".tran 2n 1u 0 10n", ".tran 2n 1u 0 7n"]
+
+
+def test_every_limit_stopping_fails(tmp_path, monkeypatch):
+    seen = fake_runs(monkeypatch, 99)
+    with pytest.raises(spice.SpiceError):
+        spice.run_steps(lambda step: step, tmp_path / "a.sp", tmp_path / "a.log", [])
+    assert len(seen) == len(spice.STEP_LIMITS)
+
+
+def test_other_errors_are_not_retried(tmp_path, monkeypatch):
+    def run(deck, log, outputs):
+        raise spice.SpiceError("no such model")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.SpiceError, match="no such model"):
+        spice.run_steps(lambda step: step, tmp_path / "a.sp", tmp_path / "a.log", [])
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SpiceError):
+        spice.header()

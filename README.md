@@ -61,7 +61,49 @@ formed in Python (`pincyc/correction.py`).
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the schematic netlists of the leaf cells with
+estimated wire loads, run through `signoff sim` on the benches of
+`signoff/pincyc.toml` (bench name in the table). None comes from the model
+or from an extracted layout, since neither exists yet. Rows that are not
+met stand in `signoff/pending` with their reason.
+
+| row | limit | bench | corner | figure | state |
+|---|---|---|---|---|---|
+| codes_typical | 2 LSB | convert | tt | 1 LSB | met |
+| codes_corners | 4 LSB | convert | ss_cold | 57 LSB | open |
+| power | 300 uW | convert | tt | 36.7 uW | met |
+| ota_current_ratio (stretch) | 0.55 | convert | tt | 0.47 | met |
+| startup | 4 LSB | startup | every corner | 1 LSB | met |
+| settling_first_cycle | 0.25 LSB | mdac_settle | tt | 0.49 LSB | open |
+| ota_phase_margin | 60 deg | ota_loop | tt | 79.7 deg | schematic only |
+| ota_cm_phase_margin | 45 deg | ota_loop | tt | 76.9 deg | schematic only |
+
+The sixteen codes at tt are these (bench `convert`, schematic, tt). Half
+of the inputs are decided with the strobe 150 ns after the rise of CLK,
+the other half with it at 355 ns.
+
+| input (V) | strobe (ns) | code | ideal |
+|---|---|---|---|
+| -0.4980 | 355 | 3 | 2 |
+| -0.4310 | 150 | 70 | 71 |
+| -0.3627 | 355 | 140 | 141 |
+| -0.2913 | 150 | 214 | 214 |
+| -0.2188 | 355 | 288 | 288 |
+| -0.1250 | 150 | 384 | 384 |
+| -0.1250 | 355 | 384 | 384 |
+| -0.0612 | 150 | 449 | 449 |
+| +0.0137 | 355 | 526 | 526 |
+| +0.0871 | 150 | 601 | 601 |
+| +0.1250 | 355 | 640 | 640 |
+| +0.1250 | 150 | 640 | 640 |
+| +0.1994 | 355 | 717 | 716 |
+| +0.2756 | 150 | 795 | 794 |
+| +0.3542 | 355 | 875 | 875 |
+| +0.4980 | 150 | 1022 | 1022 |
+
+The convert bench took 2715 s of CPU for its sixteen conversions at tt
+and 2309 s at ss_cold, against a budget of 600 s per corner. The
+conversions run in parallel, one ngspice thread each.
 
 ## 3. Use
 
