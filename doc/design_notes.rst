@@ -157,3 +157,26 @@ Attempt 1: with the first cut (unity-gain frequency 15.6 MHz with the
 with the two comparators' input capacitors on the multiplexer. The
 residue at full scale reaches 0.4981 V at 1.2 MHz against 0.4991 V with
 a clock eight times slower. The row stays pending.
+
+1.13 Common-mode loop has no pin to break at
+--------------------------------------------
+
+The CMFB sense capacitors sit inside the OTA, so the common-mode loop
+closes without passing a pin and the loop-gain bench cannot break it
+from outside. The OTA carries a 0 V source between the sense node VCS
+and the gate node VCTRL, marked as a short for LVS, and ``ota_loop``
+injects there. The extracted netlist will not hold that source, so the
+layout must keep VCS and VCTRL as two labelled pieces joined at one
+point.
+
+1.14 Open at ss_cold
+--------------------
+
+The OTA loop-gain runs at ss_cold found an output swing of only 0.32 to
+0.77 V per side with 70 dB of gain at 0.55 V only, against 0.27 to
+0.83 V, and 66 mV of tail headroom against 0.2 V, mainly because VCMI
+rises to 0.36 V when cold. The convert bench at ss_cold gives 57 LSB.
+These are open for the corner step. A single folded-cascode stage is
+unlikely to reach the swing budget at 1.08 V in this kit, so a second
+stage or a VCMI generator that does not rise when cold is the likely
+fix.
