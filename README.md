@@ -75,8 +75,8 @@ met stand in `signoff/pending` with their reason.
 | ota_current_ratio (stretch) | 0.55 | convert | tt | 0.47 | met |
 | startup | 4 LSB | startup | every corner | 1 LSB | met |
 | settling_first_cycle | 0.25 LSB | mdac_settle | tt | 0.49 LSB | open |
-| ota_phase_margin | 60 deg | ota_loop | tt | 79.7 deg | schematic only |
-| ota_cm_phase_margin | 45 deg | ota_loop | tt | 76.9 deg | schematic only |
+| ota_phase_margin | 60 deg | ota_loop | tt | 79.7 deg | met on the schematic |
+| ota_cm_phase_margin | 45 deg | ota_loop | tt | 76.9 deg | met on the schematic |
 
 The sixteen codes at tt are these (bench `convert`, schematic, tt). Half
 of the inputs are decided with the strobe 150 ns after the rise of CLK,
