@@ -9,8 +9,14 @@ pincyc design notes
 1. Failures met on the first cut
 ================================
 
-Each note gives what failed, the cause found and the fix. Figures come
-from the schematic netlists at tt unless a corner is named.
+Each note gives what failed, the cause found and the fix. Every figure
+comes from the schematic netlists, none from the model or an extracted
+layout. Unless a corner is named it is at tt. Notes 1.4, 1.5 and 1.7 to
+1.10 come from single conversions of the ``pincyc.convert`` deck run by
+hand, note 1.6 and 1.14 from the ``ota_loop`` bench and its scratch
+variants, note 1.11 from ``ota_loop`` on a patched copy, and note 1.12
+from the ``mdac_settle`` bench, all through ``signoff sim`` or ngspice
+directly.
 
 1.1 PSP models not found
 ------------------------
