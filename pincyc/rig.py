@@ -37,7 +37,7 @@ vvcm    vcm_s     0 {VCM_V}
 rvrefp  vrefp_s   vrefp 100
 rvrefn  vrefn_s   vrefn 100
 rvcm    vcm_s     vcm   100
-* pad capacitance of the reference pins; without it ngspice stops at strobe edges
+* pad capacitance of the reference pins, as a real pin has
 cpadp   vrefp     0     1p
 cpadn   vrefn     0     1p
 cpadc   vcm       0     1p
