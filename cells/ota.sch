@@ -21,6 +21,8 @@ C {ipin.sym} -400 -280 0 0 {name=p14 lab=P1}
 C {ipin.sym} -400 -240 0 0 {name=p15 lab=P1B}
 C {ipin.sym} -400 -200 0 0 {name=p16 lab=P2}
 C {ipin.sym} -400 -160 0 0 {name=p17 lab=P2B}
+C {opin.sym} -400 -120 0 0 {name=p18 lab=VCS}
+C {ipin.sym} -400 -80 0 0 {name=p19 lab=VCTRL}
 T {Ports} -440 -900 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -200 -800 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} -240 -800 0 0 {name=l1 sig_type=std_logic lab=BS0}
@@ -270,10 +272,6 @@ C {lab_pin.sym} 1920 530 0 0 {name=l185 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 1880 500 0 0 {name=l186 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1920 470 0 0 {name=l187 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1920 500 0 0 {name=l188 sig_type=std_logic lab=VDD}
-T {Loop break for the common-mode loop gain, a short in LVS} 2200 -980 0 0 0.3 0.3 {}
-C {vsource.sym} 2200 -800 0 0 {name=Vcmfb value=0 savecurrent=false lvs_ignore=short}
-C {lab_pin.sym} 2200 -830 0 0 {name=l189 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 2200 -770 0 0 {name=l190 sig_type=std_logic lab=VCS}
 T {Gain boost of the NMOS cascodes, the folding nodes sit at one VGS of MAP and MAN} 2400 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -800 0 0 {name=MLP l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -830 0 0 {name=l191 sig_type=std_logic lab=VDD}

@@ -18,8 +18,7 @@ COUNTED = {"i(vvdd)": "vdd", "i(vvdda)": "vdd", "i(vvrefp)": REFP_V, "i(vvrefn)"
 
 
 def includes(folder, spice_files=("pincyc_core.spice",)):
-    lines = [f".include {spice.header()}", f".include {spice.netlist()}",
-             f".include {spice.stdcells(folder, ['sg13g2_buf_4'])}"]
+    lines = [f".include {spice.header()}", f".include {spice.netlist()}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in spice_files]
     return "\n".join(lines) + "\n"
 
@@ -30,7 +29,6 @@ def supplies(vdd_source="{vdd}"):
 * ---------------- supplies, references and bias ----------------
 vvdd    vdd       0 {vdd_source}
 vvdda   vdda      0 {vdd_source}
-vbench  vdd_bench 0 {vdd_source}
 vvrefp  vrefp_s   0 {REFP_V}
 vvrefn  vrefn_s   0 {REFN_V}
 vvcm    vcm_s     0 {VCM_V}
@@ -62,10 +60,9 @@ def dc_input(vin):
 
 
 def driven(node, spans):
-    """A bench logic signal: PWL with 1 ns edges through 100 ohm into a kit buffer."""
+    """A bench logic signal: PWL with 1 ns edges through 100 ohm straight into the IP's gates."""
     return (f"v{node} {node}_s 0 pwl({phases.pwl(spans)})\n"
-            f"r{node} {node}_s {node}_r 100\n"
-            f"x{node} {node} {node}_r vdd_bench 0 sg13g2_buf_4\n")
+            f"r{node} {node}_s {node} 100\n")
 
 
 def phase_sources(schedule, names=phases.CONTROLS):

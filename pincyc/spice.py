@@ -33,21 +33,6 @@ def run_folder():
     return folder
 
 
-def stdcells(folder, names):
-    """The named kit cells, copied out of the kit's netlist for the bench's own drivers."""
-    source = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    text = source.read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise SpiceError(f"{name} is not in {source}")
-        found.append(match.group(0))
-    path = Path(folder) / "bench_cells.spice"
-    path.write_text("\n".join(found) + "\n")
-    return path
-
-
 # The kit's r3_cmc ladder resistors stop ngspice ("timestep too small") at a few
 # strobe edges; the same deck with a different step limit runs through.
 STEP_LIMITS = ("10n", "7n", "5n")

@@ -12,7 +12,8 @@
 + BCMI3 BSUM3 BOUT3 BHLD3 ACMI4 ASUM4 AOUT4 ADAC4 AHLD4 BCMI4 BSUM4 BOUT4 BHLD4
 
 * ---------------- amplifier ----------------
-xota VDDA VSS SUMN SUMP OUTP OUTN VCM VBP VBPC VBN VBNC BS1 BS0 P1 P1B P2 P2B ota
+* the CMFB sense node and the controlled gates meet here, so the loop can be broken at the ota's pins
+xota VDDA VSS SUMN SUMP OUTP OUTN VCM VBP VBPC VBN VBNC BS1 BS0 P1 P1B P2 P2B CMFB CMFB ota
 
 * ---------------- capacitor sets ----------------
 xcaps
