@@ -7,78 +7,147 @@ ota_loop bench: OTA loop gain in the MDAC amplify and hold configurations
 * voltage run and a current run at the same break, combined as
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), with Tv = -v(y)/v(x) and
 * Ti = i(y)/i(x) for currents into each side. The differential break
-* sits between each summing node (y) and its OTA input (x), so the
-* input capacitance stays in the feedback factor. The common-mode
-* break is the 0 V source Vcmfb inside the OTA, between the CMFB
-* capacitors (VCS, y) and the gates of the top sources (VCTRL, x).
+* sits between each summing node (y) and the ota input it feeds (x),
+* so the input capacitance stays in the feedback factor. The
+* common-mode break joins the ota's VCS (y) and VCTRL (x) pins, which
+* the MDAC ties together.
 *
-* The switches are held statically. The amplify cases hold P2 (P1 = 0,
-* P2 = vdd), with CR in parallel with CS. The hold cases repeat every
-* set in P1 (P1 = vdd, P2 = 0), with CR away on its refresh and CS alone
-* closing the common-mode loop. That static picture leaves out the
+* Every case is built from the bias cell, the ota and the real
+* capacitor and switch cells, with the multiplexer on the outputs and
+* two comparators on CMPP and CMPN, as in the converter. The switches
+* are held statically. An amplify case holds P2 (CR in parallel with
+* CS) and a hold case holds P1 (CR away on its refresh, CS alone
+* closing the common-mode loop). That static picture leaves out the
 * charge sharing between CR and CS at each phase change, the clock
-* feedthrough and charge injection of the CMFB switches, slewing in the
+* feedthrough and charge injection of the switches, slewing in the
 * first cycle, and the drift of VCTRL between refreshes. It also needs
 * a DC servo on VCTRL, since the node has only capacitors in both
 * phases.
 
-* ---------------- one case ----------------
-* units: capacitors A and B per side, in 74.6 fF units
-.subckt loopcase vdd vcm0 bs1 bs0 p1 p1b p2 p2b units=1
-.param wu = {7u*sqrt(units)}
-ib     vdd    ibias  5u
-rib    vdd    ibias  10meg
-xb     vdd    0 ibias vbp vbpc vbn vbnc vcmi bias
-rcm    vcm0   vcm    100
-vmeas  vdd    vddota 0
-xota   vddota 0 inp inn outp outn vcm vbp vbpc vbn vbnc bs1 bs0 p1 p1b p2 p2b ota
-
-* feedback B, sampling A to the DAC level, switch parasitics
-xbp    outp   sump   cap_cmim w={wu} l={wu}
-xap    sump   0      cap_cmim w={wu} l={wu}
-cpp    sump   0      15f
-xbn    outn   sumn   cap_cmim w={wu} l={wu}
-xan    sumn   0      cap_cmim w={wu} l={wu}
-cpn    sumn   0      15f
-
-* wiring, switches and comparator multiplexer
-clp    outp   0      75f
-cln    outn   0      75f
-
-* differential break, INN on SUMP and INP on SUMN
-vdp    inn    sump   dc 0 ac 0
-vdn    sumn   inp    dc 0 ac 0
-idp    0      inn    dc 0 ac 0
-idn    inp    0      dc 0 ac 0
-ldp    sump   vcmi   1e9
-ldn    sumn   vcmi   1e9
-
-* common-mode injection at the gate side of Vcmfb
-icm    0      xota.vctrl dc 0 ac 0
-
-* DC servo on VCTRL through 1 GH, open above 1 kHz
-lsrv   xota.vctrl srv 1e9
-bsrv   srv    0      v = max(0, min(v(vdd), v(vbp) + 10*((v(outp) + v(outn))/2 - v(vcm))))
+* ---------------- switch controls of one piece ----------------
+* A piece of the set amplifies (A to the summing node and the DAC) or
+* holds (A samples the output), with B in feedback in both phases.
+* A piece outside the set has both plates held.
+.subckt piece acmi asum aout adac ahld bcmi bsum bout bhld inset=1 amp=1
+vacmi  acmi  0  {vdd*(1 - inset*amp)}
+vasum  asum  0  {vdd*inset*amp}
+vaout  aout  0  {vdd*inset*(1 - amp)}
+vadac  adac  0  {vdd*inset*amp}
+vahld  ahld  0  {vdd*(1 - inset)}
+vbcmi  bcmi  0  {vdd*(1 - inset)}
+vbsum  bsum  0  {vdd*inset}
+vbout  bout  0  {vdd*inset}
+vbhld  bhld  0  {vdd*(1 - inset)}
 .ends
 
-* ---------------- supply, phases and bias states ----------------
-vsup   vdd    0      {vdd}
-vcm    vcm0   0      0.55
-vhi    hi     0      {vdd}
-vlo    lo     0      0
+* ---------------- one case ----------------
+* units: 16, 8, 4, 2 or 1, the set and its own bias state
+* amp: 1 for amplify (P2), 0 for hold (P1)
+* Every case has its own references, ladder and bias cell, because all
+* ten are excited in the same AC run and must share only ideal sources.
+.subckt loopcase vdd vcm_s vrefp_s vrefn_s units=16 amp=1
 
-* ---------------- cases: phase, set units and bias state ----------------
-* amplify: P1 = lo, P2 = hi; hold: P1 = hi, P2 = lo
-xamp16  vdd vcm0 hi hi lo hi hi lo loopcase units=16
-xamp8   vdd vcm0 hi hi lo hi hi lo loopcase units=8
-xamp4   vdd vcm0 lo hi lo hi hi lo loopcase units=4
-xamp2   vdd vcm0 lo hi lo hi hi lo loopcase units=2
-xamp1   vdd vcm0 lo lo lo hi hi lo loopcase units=1
-xhold16 vdd vcm0 hi hi hi lo lo hi loopcase units=16
-xhold8  vdd vcm0 hi hi hi lo lo hi loopcase units=8
-xhold4  vdd vcm0 lo hi hi lo lo hi loopcase units=4
-xhold2  vdd vcm0 lo hi hi lo lo hi loopcase units=2
-xhold1  vdd vcm0 lo lo hi lo lo hi loopcase units=1
+* references, input and bias current through their source impedances
+rvcm    vcm_s    vcm    100
+rvrefp  vrefp_s  vrefp  100
+rvrefn  vrefn_s  vrefn  100
+cpadc   vcm      0      1p
+cpadp   vrefp    0      1p
+cpadn   vrefn    0      1p
+rinp    vcm_s    vinp   1k
+rinn    vcm_s    vinn   1k
+ibias   0        ibias  5u
+ribias  ibias    0      10meg
+
+* bias state, phases, DAC at VCM, multiplexer on the outputs
+vbs1    bs1   0  {vdd*(units >= 8)}
+vbs0    bs0   0  {vdd*(units >= 2)}
+vp1     p1    0  {vdd*(1 - amp)}
+vp1b    p1b   0  {vdd*amp}
+vp2     p2    0  {vdd*amp}
+vp2b    p2b   0  {vdd*(1 - amp)}
+vdacz   dacz  0  {vdd}
+vlow    low   0  0
+
+* pieces of 8, 4, 2, 1 and 1 units, of which a set uses the last ones that add up to its units
+xpiece0 acmi0 asum0 aout0 adac0 ahld0 bcmi0 bsum0 bout0 bhld0 piece inset={units >= 16} amp={amp}
+xpiece1 acmi1 asum1 aout1 adac1 ahld1 bcmi1 bsum1 bout1 bhld1 piece inset={units >= 8}  amp={amp}
+xpiece2 acmi2 asum2 aout2 adac2 ahld2 bcmi2 bsum2 bout2 bhld2 piece inset={units >= 4}  amp={amp}
+xpiece3 acmi3 asum3 aout3 adac3 ahld3 bcmi3 bsum3 bout3 bhld3 piece inset={units >= 2}  amp={amp}
+xpiece4 acmi4 asum4 aout4 adac4 ahld4 bcmi4 bsum4 bout4 bhld4 piece inset=1             amp={amp}
+
+* ---------------- bias and amplifier ----------------
+xbias   vdd 0 ibias vbp vbpc vbn vbnc vcmi bias
+vmeas   vdd   vdda  0
+xota    vdda 0 inp inn outp outn vcm vbp vbpc vbn vbnc bs1 bs0 p1 p1b p2 p2b vcs vctrl ota
+
+* ---------------- capacitors and switches ----------------
+xcaps
++ tap0 bap0 tan0 ban0 tbp0 bbp0 tbn0 bbn0 tap1 bap1 tan1 ban1 tbp1 bbp1 tbn1 bbn1 tap2 bap2 tan2 ban2
++ tbp2 bbp2 tbn2 bbn2 tap3 bap3 tan3 ban3 tbp3 bbp3 tbn3 bbn3 tap4 bap4 tan4 ban4 tbp4 bbp4 tbn4 bbn4
++ 0 mdac_caps
+xswitches vdd 0 vinp vinn outp outn sump sumn vrefp vrefn vcm vcmi cmpp cmpn
++ tap0 bap0 tan0 ban0 tbp0 bbp0 tbn0 bbn0 tap1 bap1 tan1 ban1 tbp1 bbp1 tbn1 bbn1 tap2 bap2 tan2 ban2
++ tbp2 bbp2 tbn2 bbn2 tap3 bap3 tan3 ban3 tbp3 bbp3 tbn3 bbn3 tap4 bap4 tan4 ban4 tbp4 bbp4 tbn4 bbn4
++ low low low low low dacz
++ acmi0 asum0 aout0 adac0 ahld0 bcmi0 bsum0 bout0 bhld0 acmi1 asum1 aout1 adac1 ahld1 bcmi1 bsum1
++ bout1 bhld1 acmi2 asum2 aout2 adac2 ahld2 bcmi2 bsum2 bout2 bhld2 acmi3 asum3 aout3 adac3 ahld3
++ bcmi3 bsum3 bout3 bhld3 acmi4 asum4 aout4 adac4 ahld4 bcmi4 bsum4 bout4 bhld4
++ mdac_switches
+
+* ---------------- comparator load, strobe low ----------------
+xladder vrefp vrefn tapp tapn 0 ref_ladder
+xhigh   vdd 0 cmpp cmpn tapp tapn 0 up  upb comparator
+xlow    vdd 0 cmpp cmpn tapn tapp 0 dnb dn  comparator
+
+* ---------------- estimated wire loads ----------------
+* the MDAC's and the core's own estimates, since the ota is placed here directly
+cwsump  sump  0  10f
+cwsumn  sumn  0  10f
+cwoutp  outp  0  20f
+cwoutn  outn  0  20f
+cwcmpp  cmpp  0  5f
+cwcmpn  cmpn  0  5f
+cwup    up    0  3f
+cwdn    dn    0  3f
+
+* ---------------- differential break, INN on SUMP and INP on SUMN ----------------
+vdp     inn   sump  dc 0 ac 0
+vdn     sumn  inp   dc 0 ac 0
+idp     0     inn   dc 0 ac 0
+idn     inp   0     dc 0 ac 0
+
+* The summing nodes get their DC level from VCMI through 1 GH, open
+* above 1 kHz, because no switch ties them down in amplify or hold.
+ldp     sump  vcmi  1e9
+ldn     sumn  vcmi  1e9
+
+* ---------------- common-mode break, VCS on VCTRL ----------------
+vcmfb   vctrl vcs   dc 0 ac 0
+icm     0     vctrl dc 0 ac 0
+
+* DC servo on VCTRL through 1 GH, open above 1 kHz
+lsrv    vctrl srv   1e9
+bsrv    srv   0     v = max(0, min(v(vdd), v(vbp) + 10*((v(outp) + v(outn))/2 - v(vcm))))
+.ends
+
+* ---------------- supply and references ----------------
+vsup    vdd      0  {vdd}
+vvcm    vcm_s    0  0.55
+vvrefp  vrefp_s  0  0.80
+vvrefn  vrefn_s  0  0.30
+
+* ---------------- cases: phase and set ----------------
+xamp16  vdd vcm_s vrefp_s vrefn_s loopcase units=16 amp=1
+xamp8   vdd vcm_s vrefp_s vrefn_s loopcase units=8  amp=1
+xamp4   vdd vcm_s vrefp_s vrefn_s loopcase units=4  amp=1
+xamp2   vdd vcm_s vrefp_s vrefn_s loopcase units=2  amp=1
+xamp1   vdd vcm_s vrefp_s vrefn_s loopcase units=1  amp=1
+xhold16 vdd vcm_s vrefp_s vrefn_s loopcase units=16 amp=0
+xhold8  vdd vcm_s vrefp_s vrefn_s loopcase units=8  amp=0
+xhold4  vdd vcm_s vrefp_s vrefn_s loopcase units=4  amp=0
+xhold2  vdd vcm_s vrefp_s vrefn_s loopcase units=2  amp=0
+xhold1  vdd vcm_s vrefp_s vrefn_s loopcase units=1  amp=0
 
 .control
 set num_threads=1
@@ -100,8 +169,21 @@ let vcmi_v         = v(xamp16.vcmi)
 let ota_full_ua    = i(v.xamp16.vmeas)*1e6
 let ota_half_ua    = i(v.xamp4.vmeas)*1e6
 let ota_quarter_ua = i(v.xamp1.vmeas)*1e6
-let vctrl_vbp_mv   = (v(xamp16.xota.vctrl) - v(xamp16.vbp))*1e3
-print vcmi_v ota_full_ua ota_half_ua ota_quarter_ua vctrl_vbp_mv
+
+* A servo at its rail leaves the outputs off VCM, and the loop gains
+* would then belong to another operating point.
+let cm_error_mv = 0
+foreach case $cases
+  let error = abs((v(x{$case}.outp) + v(x{$case}.outn))/2 - v(x{$case}.vcm))*1e3
+  if error gt cm_error_mv
+    let cm_error_mv = error
+  end
+end
+print vcmi_v ota_full_ua ota_half_ua ota_quarter_ua cm_error_mv
+if cm_error_mv gt 30
+  echo Error: no loop gains with the output common mode over 30 mV from VCM
+  quit
+end
 
 * ---------------- differential runs, voltage then current ----------------
 foreach case $cases
@@ -121,11 +203,11 @@ ac dec 20 1k 2g
 foreach case $cases
   alter @i.x{$case}.idp[acmag] = 0
   alter @i.x{$case}.idn[acmag] = 0
-  alter @v.x{$case}.xota.vcmfb[acmag] = 1
+  alter @v.x{$case}.vcmfb[acmag] = 1
 end
 ac dec 20 1k 2g
 foreach case $cases
-  alter @v.x{$case}.xota.vcmfb[acmag] = 0
+  alter @v.x{$case}.vcmfb[acmag] = 0
   alter @i.x{$case}.icm[acmag] = 1
 end
 ac dec 20 1k 2g
@@ -138,8 +220,8 @@ foreach case $cases
   let ti = k/(1 - k)
   let t  = (tv*ti - 1)/(tv + ti + 2)
   wrdata loop_diff_{$case}.dat t
-  let tv = -ac3.v(x{$case}.xota.vcs)/ac3.v(x{$case}.xota.vctrl)
-  let k  = ac4.i(v.x{$case}.xota.vcmfb)
+  let tv = -ac3.v(x{$case}.vcs)/ac3.v(x{$case}.vctrl)
+  let k  = ac4.i(v.x{$case}.vcmfb)
   let ti = k/(1 - k)
   let t  = (tv*ti - 1)/(tv + ti + 2)
   wrdata loop_cm_{$case}.dat t

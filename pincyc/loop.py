@@ -76,6 +76,11 @@ def phase_margin(frequency, gain):
     return 180.0 + phase_at, crossover
 
 
+def low_frequency_gain_db(frequency, gain):
+    """Loop gain in dB at the lowest frequency, with that frequency."""
+    return 20 * math.log10(abs(gain[0])), frequency[0]
+
+
 def worst(margins):
     """Smallest margin of a {case: margin} table, with its case."""
     if not margins:
@@ -85,11 +90,13 @@ def worst(margins):
 
 
 def margins(folder, loop):
+    """{case: (margin in degrees, crossover in Hz, low-frequency gain in dB, its frequency in Hz)}"""
     found = {}
     for case in CASES:
         path = Path(folder) / f"loop_{loop}_{case}.dat"
         try:
-            found[case] = phase_margin(*read_loop(path))
+            frequency, gain = read_loop(path)
+            found[case] = phase_margin(frequency, gain) + low_frequency_gain_db(frequency, gain)
         except LoopError as error:
             if str(error).startswith(str(path)):
                 raise
@@ -108,10 +115,17 @@ def main():
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
+    for case in CASES:
+        parts = []
+        for loop, _ in LOOPS:
+            margin, crossover, gain_db, low = tables[loop][case]
+            parts.append(f"{loop} {margin:.1f} deg at {crossover / 1e6:.2f} MHz, "
+                         f"{gain_db:.1f} dB at {low / 1e3:.0f} kHz")
+        print(f"# {case}: " + "; ".join(parts))
+
     for loop, figure in LOOPS:
-        for case, (margin, crossover) in tables[loop].items():
-            print(f"# {loop} {case}: {margin:.1f} deg at {crossover / 1e6:.2f} MHz")
-        value, _ = worst({case: margin for case, (margin, _) in tables[loop].items()})
+        value, case = worst({case: row[0] for case, row in tables[loop].items()})
+        print(f"# worst {loop}: {case}")
         print(f"{figure} = {value:.2f}")
     return 0
 

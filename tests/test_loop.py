@@ -68,6 +68,14 @@ def test_two_pole_on_coarse_grid(tmp_path):
     assert margin == pytest.approx(expected_margin, abs=1.0)
 
 
+def test_low_frequency_gain(tmp_path):
+    write_loop(tmp_path / "loop.dat", two_pole(FREQUENCY, 1000, 10e3, 10e6), FREQUENCY)
+    gain_db, at = loop.low_frequency_gain_db(*loop.read_loop(tmp_path / "loop.dat"))
+    # 1000 less the first pole's 0.04 dB at 1 kHz
+    assert gain_db == pytest.approx(59.957, abs=0.01)
+    assert at == pytest.approx(1e3)
+
+
 def test_positive_feedback_is_refused(tmp_path):
     write_loop(tmp_path / "loop.dat", -two_pole(FREQUENCY, 1000, 10e3, 10e6), FREQUENCY)
     with pytest.raises(loop.LoopError):
@@ -86,6 +94,33 @@ def test_worst_of_cases(tmp_path, monkeypatch, capsys, low_case, high_case):
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert float(figures["pm_deg"]) == pytest.approx(expected, abs=0.5)
     assert float(figures["cm_pm_deg"]) == pytest.approx(expected, abs=0.5)
+
+
+def test_one_line_per_case(tmp_path, monkeypatch, capsys):
+    write_cases(tmp_path, {"amp2": 5e6})
+    for case in loop.CASES:
+        gain = two_pole(FREQUENCY, 300 if case == "amp2" else 1000, 10e3, 5e6 if case == "hold8" else 50e6)
+        write_loop(tmp_path / f"loop_cm_{case}.dat", gain, FREQUENCY)
+    code, out = run_main(tmp_path, monkeypatch, capsys)
+
+    assert code == 0
+    lines = {line.split(":")[0][2:]: line for line in out.splitlines() if line.startswith("# ") and "deg" in line}
+    assert sorted(lines) == sorted(loop.CASES)
+    diff_margin, diff_crossover = analytic_margin(1000, 10e3, 5e6)
+    cm_margin, cm_crossover = analytic_margin(300, 10e3, 50e6)
+    diff_part, cm_part = lines["amp2"].split("; ")
+    assert diff_part.startswith("# amp2: diff ")
+    assert cm_part.startswith("cm ")
+    numbers = [float(word) for word in diff_part.replace(",", "").split() if word[0].isdigit()]
+    assert numbers[0] == pytest.approx(diff_margin, abs=0.5)
+    assert numbers[1] == pytest.approx(diff_crossover / 1e6, rel=0.02)
+    assert numbers[2] == pytest.approx(59.96, abs=0.05)
+    numbers = [float(word) for word in cm_part.replace(",", "").split() if word[0].isdigit()]
+    assert numbers[0] == pytest.approx(cm_margin, abs=0.5)
+    assert numbers[1] == pytest.approx(cm_crossover / 1e6, rel=0.02)
+    assert numbers[2] == pytest.approx(49.50, abs=0.05)
+    assert "# worst diff: amp2" in out
+    assert "# worst cm: hold8" in out
 
 
 def test_worst_table_order():
