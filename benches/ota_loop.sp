@@ -117,10 +117,13 @@ vdn     sumn  inp   dc 0 ac 0
 idp     0     inn   dc 0 ac 0
 idn     inp   0     dc 0 ac 0
 
-* The summing nodes get their DC level from VCMI through 1 GH, open
-* above 1 kHz, because no switch ties them down in amplify or hold.
-ldp     sump  vcmi  1e9
-ldn     sumn  vcmi  1e9
+* The summing nodes get their DC level through 1 GH, open above 1 kHz,
+* because no switch ties them down in amplify or hold. A unit-gain
+* differential servo about VCMI keeps both stages out of the rails.
+ldp     sump  sdp   1e9
+ldn     sumn  sdn   1e9
+bdp     sdp   0     v = v(vcmi) + 0.5*(v(outp) - v(outn))
+bdn     sdn   0     v = v(vcmi) - 0.5*(v(outp) - v(outn))
 
 * ---------------- common-mode break, VCS on VCTRL ----------------
 vcmfb   vctrl vcs   dc 0 ac 0
@@ -128,7 +131,9 @@ icm     0     vctrl dc 0 ac 0
 
 * DC servo on VCTRL through 1 GH, open above 1 kHz
 lsrv    vctrl srv   1e9
-bsrv    srv   0     v = max(0, min(v(vdd), v(vbp) + 10*((v(outp) + v(outn))/2 - v(vcm))))
+* A gain of 3 keeps Newton's search for the operating point convergent
+* through both stages; a larger gain or a clamp stalls it.
+bsrv    srv   0     v = v(vbn) + 3*((v(outp) + v(outn))/2 - v(vcm))
 .ends
 
 * ---------------- supply and references ----------------
@@ -148,6 +153,18 @@ xhold8  vdd vcm_s vrefp_s vrefn_s loopcase units=8  amp=0
 xhold4  vdd vcm_s vrefp_s vrefn_s loopcase units=4  amp=0
 xhold2  vdd vcm_s vrefp_s vrefn_s loopcase units=2  amp=0
 xhold1  vdd vcm_s vrefp_s vrefn_s loopcase units=1  amp=0
+
+* ---------------- operating point guesses ----------------
+.nodeset v(xamp16.outp)=0.55 v(xamp16.outn)=0.55 v(xamp16.xota.xp)={vdd-0.5} v(xamp16.xota.xn)={vdd-0.5}
+.nodeset v(xamp8.outp)=0.55 v(xamp8.outn)=0.55 v(xamp8.xota.xp)={vdd-0.5} v(xamp8.xota.xn)={vdd-0.5}
+.nodeset v(xamp4.outp)=0.55 v(xamp4.outn)=0.55 v(xamp4.xota.xp)={vdd-0.5} v(xamp4.xota.xn)={vdd-0.5}
+.nodeset v(xamp2.outp)=0.55 v(xamp2.outn)=0.55 v(xamp2.xota.xp)={vdd-0.5} v(xamp2.xota.xn)={vdd-0.5}
+.nodeset v(xamp1.outp)=0.55 v(xamp1.outn)=0.55 v(xamp1.xota.xp)={vdd-0.5} v(xamp1.xota.xn)={vdd-0.5}
+.nodeset v(xhold16.outp)=0.55 v(xhold16.outn)=0.55 v(xhold16.xota.xp)={vdd-0.5} v(xhold16.xota.xn)={vdd-0.5}
+.nodeset v(xhold8.outp)=0.55 v(xhold8.outn)=0.55 v(xhold8.xota.xp)={vdd-0.5} v(xhold8.xota.xn)={vdd-0.5}
+.nodeset v(xhold4.outp)=0.55 v(xhold4.outn)=0.55 v(xhold4.xota.xp)={vdd-0.5} v(xhold4.xota.xn)={vdd-0.5}
+.nodeset v(xhold2.outp)=0.55 v(xhold2.outn)=0.55 v(xhold2.xota.xp)={vdd-0.5} v(xhold2.xota.xn)={vdd-0.5}
+.nodeset v(xhold1.outp)=0.55 v(xhold1.outn)=0.55 v(xhold1.xota.xp)={vdd-0.5} v(xhold1.xota.xn)={vdd-0.5}
 
 .control
 set num_threads=1

@@ -113,28 +113,28 @@ C {lab_pin.sym} 1220 -630 0 0 {name=l73 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1180 -600 0 0 {name=l74 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1220 -570 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -600 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {VCMI replica diode at 5.6 uA} 1500 -980 0 0 0.3 0.3 {}
-T {The diode sinks the bottom-plate charge, and CD1 holds VCMI between phases} 1500 -950 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MP10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -770 0 0 {name=l77 sig_type=std_logic lab=S5}
-C {lab_pin.sym} 1480 -800 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 -830 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -800 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MP11 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -670 0 0 {name=l81 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1480 -700 0 0 {name=l82 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1520 -730 0 0 {name=l83 sig_type=std_logic lab=S5}
-C {lab_pin.sym} 1520 -700 0 0 {name=l84 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -700 0 0 {name=MP12 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -670 0 0 {name=l85 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1680 -700 0 0 {name=l86 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1720 -730 0 0 {name=l87 sig_type=std_logic lab=S5}
-C {lab_pin.sym} 1720 -700 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MN11 l=2u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -530 0 0 {name=l89 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1480 -500 0 0 {name=l90 sig_type=std_logic lab=VCMI}
-C {lab_pin.sym} 1520 -470 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 -500 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {VCMI: a replica of the input pair below VDD} 1500 -980 0 0 0.3 0.3 {}
+T {VCMI = VDD - VSG(pair) - 0.3 V, so the tail keeps its headroom at every corner} 1500 -950 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 1500 -800 0 0 {name=RR w=0.5e-6 l=34e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 -830 0 0 {name=l301 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 -770 0 0 {name=l302 sig_type=std_logic lab=SR}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=MR1 l=2u w=30u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -620 0 0 {name=l303 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 1520 -680 0 0 {name=l304 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1480 -650 0 0 {name=l305 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 1520 -650 0 0 {name=l306 sig_type=std_logic lab=SR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MR2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -530 0 0 {name=l307 sig_type=std_logic lab=VCMI}
+C {lab_pin.sym} 1520 -470 0 0 {name=l308 sig_type=std_logic lab=SR2}
+C {lab_pin.sym} 1480 -500 0 0 {name=l309 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1520 -500 0 0 {name=l310 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MR3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -430 0 0 {name=l311 sig_type=std_logic lab=SR2}
+C {lab_pin.sym} 1520 -370 0 0 {name=l312 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 -400 0 0 {name=l313 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -400 0 0 {name=l314 sig_type=std_logic lab=VSS}
+T {rhigh 0.5u x 34u, about 100 kOhm: 0.3 V at 2.5 uA} 1560 -830 0 0 0.2 0.2 {}
+T {30u/2u at 2.5 uA: the pair density at full bias} 1560 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CD1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 0 {name=l93 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1800 -370 0 0 {name=l94 sig_type=std_logic lab=VSS}
@@ -154,4 +154,3 @@ T {6u/2u: 2.5 uA, a sink unit carries 1.5 times this} 660 -320 0 0 0.2 0.2 {}
 T {3u/1u: at the triode edge, so X3 follows the folding node} 660 -420 0 0 0.2 0.2 {}
 T {2.6u/1u: density of MCP1 at full bias} 1260 -820 0 0 0.2 0.2 {}
 T {rhigh 0.5u x 15u, 4 segments, 180 kOhm: 0.23 V VSD for the top sources} 1460 -850 0 0 0.2 0.2 {}
-T {6.5u/2u: 0.30 V at tt} 1560 -520 0 0 0.2 0.2 {}
