@@ -33,7 +33,7 @@ C {lab_pin.sym} -240 -700 0 0 {name=l3 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} -160 -700 0 0 {name=l4 sig_type=std_logic lab=BS1B}
 T {Units: the first stage always runs all four, the second stage runs 0 always, 1 on BS0, 2 and 3 on BS1} 0 -1300 0 0 0.3 0.3 {}
 T {The first stage keeps its gm, so the Miller loop keeps its bandwidth while the load shrinks with the set} 0 -1270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MT0 l=2u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MT0 l=2u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -970 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 -1030 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -1000 0 0 {name=l7 sig_type=std_logic lab=VBP}
@@ -53,17 +53,17 @@ C {lab_pin.sym} 20 -670 0 0 {name=l17 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -730 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -700 0 0 {name=l19 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -700 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MC0 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MC0 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l21 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -500 0 0 {name=l23 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 20 -500 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MBP0 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MBP0 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l25 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 -370 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -400 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MBN0 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MBN0 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l29 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 20 -270 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -300 0 0 {name=l31 sig_type=std_logic lab=VBN}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l53 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} 20 530 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=MT1 l=2u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=MT1 l=2u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -970 0 0 {name=l57 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -1030 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -1000 0 0 {name=l59 sig_type=std_logic lab=VBP}
@@ -118,17 +118,17 @@ C {lab_pin.sym} 320 -670 0 0 {name=l69 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -730 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -700 0 0 {name=l71 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -700 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MC1 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MC1 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l73 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -470 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -500 0 0 {name=l75 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 320 -500 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MBP1 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MBP1 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l77 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 320 -370 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -400 0 0 {name=l79 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 -400 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MBN1 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MBN1 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l81 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 320 -270 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -300 0 0 {name=l83 sig_type=std_logic lab=VBN}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 320 470 0 0 {name=l105 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 320 530 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 500 0 0 {name=l107 sig_type=std_logic lab=BS0}
 C {lab_pin.sym} 320 500 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=MT2 l=2u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=MT2 l=2u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -970 0 0 {name=l109 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 -1030 0 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -1000 0 0 {name=l111 sig_type=std_logic lab=VBP}
@@ -183,17 +183,17 @@ C {lab_pin.sym} 620 -670 0 0 {name=l121 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -730 0 0 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -700 0 0 {name=l123 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -700 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MC2 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MC2 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 0 {name=l125 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -470 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -500 0 0 {name=l127 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 620 -500 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MBP2 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MBP2 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l129 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 620 -370 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -400 0 0 {name=l131 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 -400 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MBN2 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MBN2 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l133 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 620 -270 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -300 0 0 {name=l135 sig_type=std_logic lab=VBN}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 620 470 0 0 {name=l157 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 620 530 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 500 0 0 {name=l159 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} 620 500 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MT3 l=2u w=6.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MT3 l=2u w=5.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -970 0 0 {name=l161 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 -1030 0 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -1000 0 0 {name=l163 sig_type=std_logic lab=VBP}
@@ -248,17 +248,17 @@ C {lab_pin.sym} 920 -670 0 0 {name=l173 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -730 0 0 {name=l174 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -700 0 0 {name=l175 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -700 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC3 l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC3 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l177 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -470 0 0 {name=l178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -500 0 0 {name=l179 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 920 -500 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MBP3 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MBP3 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l181 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 920 -370 0 0 {name=l182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -400 0 0 {name=l183 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 -400 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MBN3 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MBN3 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l185 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 920 -270 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -300 0 0 {name=l187 sig_type=std_logic lab=VBN}
@@ -404,5 +404,9 @@ C {lab_pin.sym} 2120 -430 0 0 {name=l285 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 2120 -370 0 0 {name=l286 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 2080 -400 0 0 {name=l287 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 2120 -400 0 0 {name=l288 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2300 -1100 0 0 {name=CCM model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 -1130 0 0 {name=l289 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 2300 -1070 0 0 {name=l290 sig_type=std_logic lab=VSS}
+T {CCM slows the common-mode loop below the VTOP pole} 2300 -1170 0 0 0.2 0.2 {}
 T {0.3u/0.13u on the CR and VCS side: their channel charge shifts the output common mode} 1900 -300 0 0 0.2 0.2 {}
 T {VCS and VCTRL are joined outside the cell, where the common-mode loop can be broken} 1900 -270 0 0 0.2 0.2 {}

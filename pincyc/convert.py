@@ -10,8 +10,26 @@ from concurrent.futures import ThreadPoolExecutor
 from . import correction, phases, rig, spice, waves
 
 INPUTS = rig.ROOT / "tests" / "cases" / "convert_inputs.csv"
-RESET_CLOCKS = 2
-PROBES = ["v(decp)", "v(decm)", "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)"]
+RESET_CLOCKS = 1
+TAIL = "v(xcore.xmdac.xota.tail)"
+SUMMING = ("v(xcore.xmdac.sump)", "v(xcore.xmdac.sumn)")
+PROBES = ["v(decp)", "v(decm)", "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)",
+          "v(outp)", "v(outn)", TAIL, *SUMMING]
+
+# The run stops once the last decision is read, so the reset clocks at the end
+# of the conversion are left out of the power average, which they would lower.
+TAIL_NS = 10
+
+
+def stop_ns(schedule):
+    return float(schedule.sample_ns(correction.DECISIONS)) + TAIL_NS
+
+
+def settled_instants(schedule):
+    """Ends of every hold and amplify phase of the conversion, 1 ns early, in s."""
+    instants = [float(schedule.phase(clock, "P1E")[1]) - 1 for clock in range(1, correction.DECISIONS + 1)]
+    instants += [float(schedule.phase(clock, "P2E")[1]) - 1 for clock in range(1, correction.DECISIONS)]
+    return [t * 1e-9 for t in sorted(instants)]
 
 
 def read_inputs(path=INPUTS):
@@ -24,7 +42,7 @@ def read_inputs(path=INPUTS):
 
 def deck(vin, strobe_ns, folder, step=spice.STEP_LIMITS[0]):
     schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns, preset=True)
-    stop = float(schedule.stop_ns) + 2
+    stop = stop_ns(schedule)
     return f"""pincyc convert: one conversion of {vin:+.6f} V
 {rig.includes(folder)}{rig.supplies()}{rig.dc_input(vin)}
 * ---------------- register reset ----------------
@@ -52,13 +70,17 @@ def measure(path, vin, strobe_ns, vdd):
     wave = waves.read_wrdata(path, PROBES)
     time = wave["time"]
     decisions = decisions_of(wave, schedule, vdd)
-    start, end = float(schedule.start(1)) * 1e-9, float(schedule.stop_ns) * 1e-9
+    start, end = float(schedule.start(1)) * 1e-9, (stop_ns(schedule) - 1) * 1e-9
     first = -waves.average(time, wave["i(vvdda)"], start, float(schedule.start(2)) * 1e-9)
     whole = -waves.average(time, wave["i(vvdda)"], start, end)
     return {"vin": vin, "strobe_ns": strobe_ns, "decisions": decisions,
             "code": correction.code(decisions), "ideal": correction.ideal_code(vin),
             "power_w": rig.power(wave, time, start, end, vdd, waves.average),
-            "ota_first_a": first, "ota_average_a": whole}
+            "ota_first_a": first, "ota_average_a": whole,
+            "cm_error_v": waves.common_mode_error(time, wave["v(outp)"], wave["v(outn)"],
+                                                  settled_instants(schedule), rig.VCM_V),
+            "tail_headroom_v": vdd - waves.minimum(time, wave[TAIL], start, end),
+            "sum_min_v": min(waves.minimum(time, wave[name], start, end) for name in SUMMING)}
 
 
 def one(index, vin, strobe_ns, base, vdd):
@@ -94,6 +116,10 @@ def main():
     ratio = waves.current_ratio(sum(r["ota_average_a"] for r in results) / len(results),
                                 sum(r["ota_first_a"] for r in results) / len(results))
     print(f"code_error_lsb = {error}")
+    print(f"code_offset_lsb = {waves.code_offset([r['code'] for r in results], [r['ideal'] for r in results]):.3f}")
+    print(f"cm_error_mv = {max(r['cm_error_v'] for r in results) * 1e3:.2f}")
+    print(f"tail_headroom_mv = {min(r['tail_headroom_v'] for r in results) * 1e3:.1f}")
+    print(f"sum_min_mv = {min(r['sum_min_v'] for r in results) * 1e3:.1f}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"ota_current_ratio = {ratio:.4f}")
     print(f"cpu time of {len(results)} conversions: {cpu.ru_utime + cpu.ru_stime:.1f} s "

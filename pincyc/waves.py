@@ -72,3 +72,29 @@ def current_ratio(average_current, first_cycle_current):
     if not (math.isfinite(average_current) and math.isfinite(first_cycle_current)) or first_cycle_current <= 0:
         raise ValueError(f"first-cycle current {first_cycle_current!r} A is not a positive current")
     return average_current / first_cycle_current
+
+
+def minimum(time, value, start, end):
+    """Lowest value over [start, end], the interpolated ends included."""
+    if not time[0] <= start < end <= time[-1]:
+        raise WaveError(f"window {start:g} to {end:g} s lies outside {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < end)
+    ends = np.interp([start, end], time, value)
+    return float(min(np.min(value[inside], initial=np.inf), ends.min()))
+
+
+def common_mode_error(time, positive, negative, instants, reference):
+    """Largest |(positive + negative)/2 - reference| over the sampling instants."""
+    if len(instants) == 0:
+        raise WaveError("no sampling instants")
+    if min(instants) < time[0] or max(instants) > time[-1]:
+        raise WaveError("a sampling instant lies outside the waveform")
+    middle = (np.interp(instants, time, positive) + np.interp(instants, time, negative)) / 2
+    return float(np.max(np.abs(middle - reference)))
+
+
+def code_offset(codes, ideal):
+    """Mean of code - ideal over matched lists, in LSB."""
+    if not codes or len(codes) != len(ideal):
+        raise ValueError(f"{len(codes)} codes against {len(ideal)} ideal codes")
+    return sum(a - b for a, b in zip(codes, ideal)) / len(codes)

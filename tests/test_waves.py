@@ -77,3 +77,47 @@ def test_current_ratio():
         waves.current_ratio(4.2e-6, 0.0)
     with pytest.raises(ValueError):
         waves.current_ratio(float("nan"), 10e-6)
+
+
+# ---------------------------------------------------------------- minimum and common mode
+
+def test_minimum_finds_dip_inside_window():
+    time = np.linspace(0, 1e-6, 1001)
+    value = 0.4 - 0.1 * np.exp(-((time - 0.3e-6) / 5e-9) ** 2)
+    assert waves.minimum(time, value, 0.1e-6, 0.9e-6) == pytest.approx(0.3, abs=1e-4)
+    # a window that stops before the dip sees only the flat part
+    assert waves.minimum(time, value, 0.5e-6, 0.9e-6) == pytest.approx(0.4, abs=1e-6)
+
+
+def test_minimum_outside_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(waves.WaveError):
+        waves.minimum(time, time, 0.5e-6, 2e-6)
+
+
+def test_common_mode_error_signs_and_worst():
+    time = np.linspace(0, 3e-6, 301)
+    # common mode 20 mV low in the first microsecond, 5 mV high after it, with a differential part
+    middle = np.where(time < 1e-6, 0.53, 0.555)
+    difference = 0.2 * np.sin(time * 1e7)
+    positive, negative = middle + difference / 2, middle - difference / 2
+    found = waves.common_mode_error(time, positive, negative, [0.5e-6, 2e-6], 0.55)
+    assert found == pytest.approx(0.020, abs=1e-9)
+    assert waves.common_mode_error(time, positive, negative, [2e-6, 2.5e-6], 0.55) == pytest.approx(0.005, abs=1e-9)
+    # the order of the instants does not change the worst
+    assert waves.common_mode_error(time, positive, negative, [2e-6, 0.5e-6], 0.55) == pytest.approx(0.020, abs=1e-9)
+
+
+def test_common_mode_error_needs_instants_inside():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(waves.WaveError):
+        waves.common_mode_error(time, time, time, [], 0.55)
+    with pytest.raises(waves.WaveError):
+        waves.common_mode_error(time, time, time, [2e-6], 0.55)
+
+
+def test_code_offset_sign():
+    assert waves.code_offset([10, 12], [9, 9]) == pytest.approx(2.0)
+    assert waves.code_offset([9, 9], [10, 12]) == pytest.approx(-2.0)
+    with pytest.raises(ValueError):
+        waves.code_offset([1], [])
