@@ -23,6 +23,15 @@ ota_loop bench: OTA loop gain in the MDAC amplify and hold configurations
 * first cycle, and the drift of VCTRL between refreshes. It also needs
 * a DC servo on VCTRL, since the node has only capacitors in both
 * phases.
+*
+* Newton's method finds the ten-case operating point only from guesses
+* close to it, and at ss_cold it lands on false points from any fixed
+* guess. The deck is therefore read twice. The first reading (oppass=0)
+* holds one bias cell and one ota on ideal servos, whose point is
+* followed by a DC sweep of temperature from 130 C, where the search
+* from zero succeeds, down to the corner's own. Its node voltages then
+* become the .nodeset values of every case in the second reading
+* (oppass=1), which holds the ten cases.
 
 * ---------------- switch controls of one piece ----------------
 * A piece of the set amplifies (A to the summing node and the DAC) or
@@ -117,11 +126,11 @@ vdn     sumn  inp   dc 0 ac 0
 idp     0     inn   dc 0 ac 0
 idn     inp   0     dc 0 ac 0
 
-* The summing nodes get their DC level through 1 GH, open above 1 kHz,
+* The summing nodes get their DC level through 1 TH, open above 1 Hz,
 * because no switch ties them down in amplify or hold. A unit-gain
 * differential servo about VCMI keeps both stages out of the rails.
-ldp     sump  sdp   1e9
-ldn     sumn  sdn   1e9
+ldp     sump  sdp   1e12
+ldn     sumn  sdn   1e12
 bdp     sdp   0     v = v(vcmi) + 0.5*(v(outp) - v(outn))
 bdn     sdn   0     v = v(vcmi) - 0.5*(v(outp) - v(outn))
 
@@ -129,11 +138,38 @@ bdn     sdn   0     v = v(vcmi) - 0.5*(v(outp) - v(outn))
 vcmfb   vctrl vcs   dc 0 ac 0
 icm     0     vctrl dc 0 ac 0
 
-* DC servo on VCTRL through 1 GH, open above 1 kHz
-lsrv    vctrl srv   1e9
+* DC servo on VCTRL through 1 TH. The servo sees the full gain of both
+* stages, so with 1 GH it still loaded VCTRL at 1 kHz and turned the
+* low-frequency common-mode loop gain negative.
+lsrv    vctrl srv   1e12
 * A gain of 3 keeps Newton's search for the operating point convergent
 * through both stages; a larger gain or a clamp stalls it.
 bsrv    srv   0     v = v(vbn) + 3*((v(outp) + v(outn))/2 - v(vcm))
+
+* ---------------- operating point guesses from the first reading ----------------
+.nodeset v(vbp)={ns_vbp} v(vbpc)={ns_vbpc} v(vbn)={ns_vbn} v(vbnc)={ns_vbnc} v(vcmi)={ns_vcmi} v(ibias)={ns_ibias}
+.nodeset v(xbias.x1)={ns_bias_x1} v(xbias.x2)={ns_bias_x2} v(xbias.x3)={ns_bias_x3} v(xbias.vr)={ns_bias_vr} v(xbias.sr)={ns_bias_sr}
+.nodeset v(xota.tail)={ns_tail} v(xota.up)={ns_up} v(xota.un)={ns_up} v(xota.vtop)={ns_vtop}
+.nodeset v(xota.fp)={ns_fp} v(xota.fn)={ns_fp} v(xota.xp)={ns_xp} v(xota.xn)={ns_xp}
+.nodeset v(outp)={ns_outp} v(outn)={ns_outp} v(vctrl)={ns_vctrl} v(vcs)={ns_vctrl} v(srv)={ns_vctrl}
+.nodeset v(sump)={ns_vcmi} v(sumn)={ns_vcmi} v(inp)={ns_vcmi} v(inn)={ns_vcmi} v(sdp)={ns_vcmi} v(sdn)={ns_vcmi}
+.ends
+
+* ---------------- first reading: one bias cell and one ota ----------------
+* The amp16 bias state on the same servos, with no DC path lost, since
+* the capacitor and switch cells and the comparators carry no DC current.
+.subckt opcase vdd vcm_s
+rvcm    vcm_s  vcm    100
+ibias   0      ibias  5u
+ribias  ibias  0      10meg
+vhigh   high   0      {vdd}
+vlow    low    0      0
+xbias   vdd 0 ibias vbp vbpc vbn vbnc vcmi bias
+xota    vdd 0 inp inn outp outn vcm vbp vbpc vbn vbnc high high low high high low vctrl vctrl ota
+binp    inp    0      v = v(vcmi) - 0.5*(v(outp) - v(outn))
+binn    inn    0      v = v(vcmi) + 0.5*(v(outp) - v(outn))
+bsrv    vctrl  0      v = v(vbn) + 3*((v(outp) + v(outn))/2 - v(vcm))
+btemper temper 0      v = temper
 .ends
 
 * ---------------- supply and references ----------------
@@ -142,6 +178,15 @@ vvcm    vcm_s    0  0.55
 vvrefp  vrefp_s  0  0.80
 vvrefn  vrefn_s  0  0.30
 
+* ---------------- readings ----------------
+.param oppass=0
+.param ns_vbp=0 ns_vbpc=0 ns_vbn=0 ns_vbnc=0 ns_vcmi=0 ns_ibias=0
+.param ns_bias_x1=0 ns_bias_x2=0 ns_bias_x3=0 ns_bias_vr=0 ns_bias_sr=0
+.param ns_tail=0 ns_up=0 ns_vtop=0 ns_fp=0 ns_xp=0 ns_outp=0 ns_vctrl=0
+
+.if (oppass == 0)
+xop     vdd vcm_s opcase
+.else
 * ---------------- cases: phase and set ----------------
 xamp16  vdd vcm_s vrefp_s vrefn_s loopcase units=16 amp=1
 xamp8   vdd vcm_s vrefp_s vrefn_s loopcase units=8  amp=1
@@ -153,24 +198,47 @@ xhold8  vdd vcm_s vrefp_s vrefn_s loopcase units=8  amp=0
 xhold4  vdd vcm_s vrefp_s vrefn_s loopcase units=4  amp=0
 xhold2  vdd vcm_s vrefp_s vrefn_s loopcase units=2  amp=0
 xhold1  vdd vcm_s vrefp_s vrefn_s loopcase units=1  amp=0
-
-* ---------------- operating point guesses ----------------
-.nodeset v(xamp16.outp)=0.55 v(xamp16.outn)=0.55 v(xamp16.xota.xp)={vdd-0.5} v(xamp16.xota.xn)={vdd-0.5}
-.nodeset v(xamp8.outp)=0.55 v(xamp8.outn)=0.55 v(xamp8.xota.xp)={vdd-0.5} v(xamp8.xota.xn)={vdd-0.5}
-.nodeset v(xamp4.outp)=0.55 v(xamp4.outn)=0.55 v(xamp4.xota.xp)={vdd-0.5} v(xamp4.xota.xn)={vdd-0.5}
-.nodeset v(xamp2.outp)=0.55 v(xamp2.outn)=0.55 v(xamp2.xota.xp)={vdd-0.5} v(xamp2.xota.xn)={vdd-0.5}
-.nodeset v(xamp1.outp)=0.55 v(xamp1.outn)=0.55 v(xamp1.xota.xp)={vdd-0.5} v(xamp1.xota.xn)={vdd-0.5}
-.nodeset v(xhold16.outp)=0.55 v(xhold16.outn)=0.55 v(xhold16.xota.xp)={vdd-0.5} v(xhold16.xota.xn)={vdd-0.5}
-.nodeset v(xhold8.outp)=0.55 v(xhold8.outn)=0.55 v(xhold8.xota.xp)={vdd-0.5} v(xhold8.xota.xn)={vdd-0.5}
-.nodeset v(xhold4.outp)=0.55 v(xhold4.outn)=0.55 v(xhold4.xota.xp)={vdd-0.5} v(xhold4.xota.xn)={vdd-0.5}
-.nodeset v(xhold2.outp)=0.55 v(xhold2.outn)=0.55 v(xhold2.xota.xp)={vdd-0.5} v(xhold2.xota.xn)={vdd-0.5}
-.nodeset v(xhold1.outp)=0.55 v(xhold1.outn)=0.55 v(xhold1.xota.xp)={vdd-0.5} v(xhold1.xota.xn)={vdd-0.5}
+.endif
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set cases = ( amp16 amp8 amp4 amp2 amp1 hold16 hold8 hold4 hold2 hold1 )
+
+* ---------------- first reading: temperature sweep ----------------
+* The sweep starts at 130 C and ends on the corner's temperature, in
+* steps of at most 5 K.
+let corner_temp = $temp
+let steps = ceil((130 - corner_temp)/5)
+let step = (corner_temp - 130)/steps
+let stop = corner_temp + step/10
+dc temp 130 $&stop $&step
+let last = length(v(xop.vbn)) - 1
+if last lt 1
+  echo Error: no operating point for the bias cell and the ota
+  quit
+end
+if abs(v(xop.temper)[last] - corner_temp) gt 0.01
+  echo Error: the temperature sweep stopped short of the corner
+  quit
+end
+
+* ---------------- second reading with its guesses ----------------
+foreach node vbp vbpc vbn vbnc vcmi ibias outp vctrl
+  let value = v(xop.{$node})[last]
+  alterparam ns_{$node} = $&value
+end
+foreach node x1 x2 x3 vr sr
+  let value = v(xop.xbias.{$node})[last]
+  alterparam ns_bias_{$node} = $&value
+end
+foreach node tail up vtop fp xp
+  let value = v(xop.xota.{$node})[last]
+  alterparam ns_{$node} = $&value
+end
+alterparam oppass = 1
+reset
 
 * ---------------- operating point ----------------
 * Stop at once without an operating point, since every AC run would
@@ -182,6 +250,7 @@ if opdone = 0
   echo Error: no operating point and no loop gains
   quit
 end
+
 let vcmi_v         = v(xamp16.vcmi)
 let ota_full_ua    = i(v.xamp16.vmeas)*1e6
 let ota_half_ua    = i(v.xamp4.vmeas)*1e6
