@@ -73,22 +73,22 @@ C {lab_pin.sym} 20 -70 0 0 {name=l33 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} 20 -130 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MOP0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MOP0 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l37 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 -30 0 0 {name=l38 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} -20 0 0 0 {name=l39 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 0 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MON0 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MON0 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l41 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 70 0 0 {name=l42 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} -20 100 0 0 {name=l43 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 20 100 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MLP0 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MLP0 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l45 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 330 0 0 {name=l46 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} -20 300 0 0 {name=l47 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MLN0 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MLN0 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} -20 400 0 0 {name=l51 sig_type=std_logic lab=VBN}
@@ -138,22 +138,22 @@ C {lab_pin.sym} 320 -70 0 0 {name=l85 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 320 -130 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -100 0 0 {name=l87 sig_type=std_logic lab=BS0B}
 C {lab_pin.sym} 320 -100 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MOP1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MOP1 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l89 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 320 -30 0 0 {name=l90 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 280 0 0 0 {name=l91 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 320 0 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MON1 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MON1 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 70 0 0 {name=l94 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 280 100 0 0 {name=l95 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 320 100 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MLP1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MLP1 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l97 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 320 330 0 0 {name=l98 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 280 300 0 0 {name=l99 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 300 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MLN1 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MLN1 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l101 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 430 0 0 {name=l102 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 280 400 0 0 {name=l103 sig_type=std_logic lab=VBN}
@@ -203,22 +203,22 @@ C {lab_pin.sym} 620 -70 0 0 {name=l137 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 620 -130 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -100 0 0 {name=l139 sig_type=std_logic lab=BS1B}
 C {lab_pin.sym} 620 -100 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MOP2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MOP2 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l141 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 -30 0 0 {name=l142 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 580 0 0 0 {name=l143 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 620 0 0 0 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MON2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MON2 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l145 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 620 70 0 0 {name=l146 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 580 100 0 0 {name=l147 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 100 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLP2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLP2 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l149 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 330 0 0 {name=l150 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 580 300 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 300 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLN2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLN2 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l153 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 620 430 0 0 {name=l154 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 580 400 0 0 {name=l155 sig_type=std_logic lab=VBN}
@@ -268,22 +268,22 @@ C {lab_pin.sym} 920 -70 0 0 {name=l189 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 920 -130 0 0 {name=l190 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -100 0 0 {name=l191 sig_type=std_logic lab=BS1B}
 C {lab_pin.sym} 920 -100 0 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOP3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOP3 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l193 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 -30 0 0 {name=l194 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 880 0 0 0 {name=l195 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 920 0 0 0 {name=l196 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MON3 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MON3 l=0.5u w=11u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 0 {name=l197 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 70 0 0 {name=l198 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 880 100 0 0 {name=l199 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 920 100 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLP3 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLP3 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l201 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 330 0 0 {name=l202 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 880 300 0 0 {name=l203 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 300 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MLN3 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MLN3 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l205 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 430 0 0 {name=l206 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 880 400 0 0 {name=l207 sig_type=std_logic lab=VBN}
@@ -334,10 +334,10 @@ C {lab_pin.sym} 1480 -700 0 0 {name=l235 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1520 -700 0 0 {name=l236 sig_type=std_logic lab=VSS}
 T {24u/2u: 48 um2 for 0.45 mV of pair offset sigma} 1360 -1140 0 0 0.2 0.2 {}
 T {Miller compensation, bottom plate on the output} 1300 -500 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=CCP model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=CCP model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -430 0 0 {name=l237 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1300 -370 0 0 {name=l238 sig_type=std_logic lab=OUTP}
-C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CCN model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -400 0 0 {name=CCN model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -430 0 0 {name=l239 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1500 -370 0 0 {name=l240 sig_type=std_logic lab=OUTN}
 T {Switched-capacitor CMFB} 1900 -1300 0 0 0.3 0.3 {}
@@ -348,10 +348,10 @@ C {lab_pin.sym} 1900 -1070 0 0 {name=l242 sig_type=std_logic lab=OUTP}
 C {sg13g2_pr/cap_cmim.sym} 2100 -1100 0 0 {name=CS2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -1130 0 0 {name=l243 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 2100 -1070 0 0 {name=l244 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cmim.sym} 1900 -950 0 0 {name=CR1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 -950 0 0 {name=CR1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -980 0 0 {name=l245 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 1900 -920 0 0 {name=l246 sig_type=std_logic lab=RTP}
-C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CR2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CR2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -980 0 0 {name=l247 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 2100 -920 0 0 {name=l248 sig_type=std_logic lab=RTN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -800 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 2120 -430 0 0 {name=l285 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 2120 -370 0 0 {name=l286 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 2080 -400 0 0 {name=l287 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 2120 -400 0 0 {name=l288 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2300 -1100 0 0 {name=CCM model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2300 -1100 0 0 {name=CCM model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 -1130 0 0 {name=l289 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 2300 -1070 0 0 {name=l290 sig_type=std_logic lab=VSS}
 T {CCM slows the common-mode loop below the VTOP pole} 2300 -1170 0 0 0.2 0.2 {}

@@ -40,8 +40,8 @@ def read_inputs(path=INPUTS):
     return [(float(row["vin_v"]), float(row["strobe_ns"])) for row in rows]
 
 
-def deck(vin, strobe_ns, folder, step=spice.STEP_LIMITS[0]):
-    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns, preset=True)
+def deck(vin, strobe_ns, folder, preset, step=spice.STEP_LIMITS[0]):
+    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
     stop = stop_ns(schedule)
     return f"""pincyc convert: one conversion of {vin:+.6f} V
 {rig.includes(folder)}{rig.supplies()}{rig.dc_input(vin)}
@@ -50,6 +50,7 @@ def deck(vin, strobe_ns, folder, step=spice.STEP_LIMITS[0]):
 {rig.phase_sources(schedule)}
 * ---------------- converter ----------------
 {rig.core_instance()}
+{rig.cmfb_preset(*preset)}
 {rig.transient(stop, step, folder / "convert.dat", PROBES)}"""
 
 
@@ -66,7 +67,7 @@ def decisions_of(wave, schedule, vdd, conversion=0):
 
 def measure(path, vin, strobe_ns, vdd):
     """Decisions, code, supply power and OTA currents of one run."""
-    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns, preset=True)
+    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
     wave = waves.read_wrdata(path, PROBES)
     time = wave["time"]
     decisions = decisions_of(wave, schedule, vdd)
@@ -83,11 +84,11 @@ def measure(path, vin, strobe_ns, vdd):
             "sum_min_v": min(waves.minimum(time, wave[name], start, end) for name in SUMMING)}
 
 
-def one(index, vin, strobe_ns, base, vdd):
+def one(index, vin, strobe_ns, base, vdd, preset):
     folder = base / f"run_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "convert.sp"
-    spice.run_steps(lambda step: deck(vin, strobe_ns, folder, step), deck_path, folder / "convert.log",
+    spice.run_steps(lambda step: deck(vin, strobe_ns, folder, preset, step), deck_path, folder / "convert.log",
                     [folder / "convert.dat"])
     return measure(folder / "convert.dat", vin, strobe_ns, vdd)
 
@@ -97,8 +98,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     inputs = read_inputs()
     jobs = int(os.environ.get("PINCYC_JOBS", os.cpu_count() or 1))
+    preset = rig.balanced_cmfb(base)
+    print(f"CMFB preset: VCTRL {preset[0]:.4f} V, output common mode {preset[1]:.4f} V", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda item: one(item[0], *item[1], base, vdd), enumerate(inputs)))
+        results = list(pool.map(lambda item: one(item[0], *item[1], base, vdd, preset), enumerate(inputs)))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     with open(base / "convert.csv", "w", newline="") as handle:

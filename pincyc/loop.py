@@ -18,6 +18,10 @@ class LoopError(Exception):
     pass
 
 
+class ShapeError(LoopError):
+    """A loop gain read correctly whose shape gives no phase margin."""
+
+
 def read_loop(path):
     """Frequency and complex loop gain from a wrdata file (frequency, real, imaginary)."""
     path = Path(path)
@@ -50,21 +54,25 @@ def read_loop(path):
 def phase_margin(frequency, gain):
     """Phase margin in degrees and crossover frequency, at the last unity crossing.
 
-    The gain is a return ratio, positive at low frequency for negative feedback,
-    so the margin is 180 degrees plus its phase at crossover.
+    The margin is the angle between the gain at crossover and -1, counted
+    along the way the phase has turned from the lowest frequency. A return
+    ratio that is negative there (a positive loop closes inside the break and
+    the broken system has a right-half-plane pole) is stable only if its
+    phase turns up from 180 degrees, which is then the margin.
     """
     magnitude = np.abs(gain)
     if np.any(magnitude == 0):
-        raise LoopError("loop gain is zero at some frequency")
-    if gain[0].real <= 0:
-        raise LoopError("loop gain is not positive at the lowest frequency")
+        raise ShapeError("loop gain is zero at some frequency")
+    if gain[0].real == 0 or abs(gain[0]) <= 1:
+        raise ShapeError("loop gain is not above unity and real at the lowest frequency")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * round(phase[0] / 360)
+    inverted = gain[0].real < 0
+    phase -= 360 * round((phase[0] - (180 if inverted else 0)) / 360)
 
     above = magnitude >= 1
     downs = np.flatnonzero(above[:-1] & ~above[1:])
     if len(downs) == 0:
-        raise LoopError("loop gain never falls through unity")
+        raise ShapeError("loop gain never falls through unity")
     index = downs[-1]
 
     # log-linear interpolation between the two points around the crossing
@@ -73,7 +81,7 @@ def phase_margin(frequency, gain):
     share = log_m[0] / (log_m[0] - log_m[1])
     crossover = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
     phase_at = phase[index] + share * (phase[index + 1] - phase[index])
-    return 180.0 + phase_at, crossover
+    return (phase_at - 180.0 if inverted else 180.0 + phase_at), crossover
 
 
 def low_frequency_gain_db(frequency, gain):
@@ -100,7 +108,7 @@ def margins(folder, loop):
         except LoopError as error:
             if str(error).startswith(str(path)):
                 raise
-            raise LoopError(f"{path}: {error}") from None
+            raise type(error)(f"{path}: {error}") from None
     return found
 
 
@@ -109,21 +117,33 @@ def main():
     if not folder:
         print("loop: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-    try:
-        tables = {loop: margins(folder, loop) for loop, _ in LOOPS}
-    except LoopError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
+
+    # Each loop is judged on its own, so a loop whose gain cannot give a
+    # margin leaves its figure unprinted and its row unmet, not the other's.
+    tables = {}
+    for loop, _ in LOOPS:
+        try:
+            tables[loop] = margins(folder, loop)
+        except ShapeError as error:
+            print(f"loop: {loop}: {error}", file=sys.stderr)
+        except LoopError as error:
+            print(f"loop: {error}", file=sys.stderr)
+            return 1
 
     for case in CASES:
         parts = []
         for loop, _ in LOOPS:
+            if loop not in tables:
+                continue
             margin, crossover, gain_db, low = tables[loop][case]
             parts.append(f"{loop} {margin:.1f} deg at {crossover / 1e6:.2f} MHz, "
                          f"{gain_db:.1f} dB at {low / 1e3:.0f} kHz")
         print(f"# {case}: " + "; ".join(parts))
 
     for loop, figure in LOOPS:
+        if loop not in tables:
+            print(f"# {loop}: no margin, {figure} not printed")
+            continue
         value, case = worst({case: row[0] for case, row in tables[loop].items()})
         print(f"# worst {loop}: {case}")
         print(f"{figure} = {value:.2f}")

@@ -95,6 +95,67 @@ def power(wave, time, start, end, vdd, average):
     return total + average(time, pin, start, end)
 
 
+# ---------------------------------------------------------------- CMFB preset
+
+CMFB_NODE = "xcore.xmdac.cmfb"
+
+
+def cmfb_deck(folder):
+    """Operating point of the bias cell and the OTA with the CMFB's DC law, VCTRL = VBN + VOCM - VCM."""
+    return f"""pincyc cmfb preset: balanced CMFB of the OTA
+.include {spice.header()}
+.include {spice.netlist()}
+vsup    vdd    0      {{vdd}}
+vvcm    vcm    0      {VCM_V}
+ibias   0      ibias  {IBIAS_A}
+ribias  ibias  0      {IBIAS_SHUNT_OHM}
+xbias   vdd 0 ibias vbp vbpc vbn vbnc vcmi bias
+vbs1    bs1    0      {{vdd}}
+vbs0    bs0    0      {{vdd}}
+vp1     p1     0      0
+vp1b    p1b    0      {{vdd}}
+vp2     p2     0      {{vdd}}
+vp2b    p2b    0      0
+xota    vdd 0 inp inn outp outn vcm vbp vbpc vbn vbnc bs1 bs0 p1 p1b p2 p2b vctrl vctrl ota
+bsrv    es     0      v = -(v(outp) - v(outn))
+lsrv    es     e      1e6
+csrv    e      0      1
+bip     inp    0      v = v(vcmi) + v(e)/2
+bin     inn    0      v = v(vcmi) - v(e)/2
+bcm     vctrl  0      v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xota.xp)={{vdd-0.5}} v(xota.xn)={{vdd-0.5}}
+.control
+set num_threads=1
+op
+echo preset vctrl $&v(vctrl) vocm $&v(outp) $&v(outn)
+.endc
+.end
+"""
+
+
+def balanced_cmfb(folder):
+    """VCTRL and the output common mode that the CMFB settles at, from one operating point.
+
+    The converter benches start from this charge on the CMFB capacitors, so
+    the first conversion need not wait for the refresh to converge.
+    """
+    deck = Path(folder) / "cmfb.sp"
+    log = Path(folder) / "cmfb.log"
+    deck.write_text(cmfb_deck(folder))
+    spice.run(deck, log, [])
+    found = [line.split() for line in log.read_text().splitlines() if line.startswith("preset ")]
+    if len(found) != 1 or len(found[0]) != 6:
+        raise spice.SpiceError(f"{log}: no preset line")
+    vctrl, outp, outn = (float(found[0][i]) for i in (2, 4, 5))
+    if not (0 < vctrl < 1.5 and abs((outp + outn) / 2 - VCM_V) < 0.1):
+        raise spice.SpiceError(f"{log}: no balanced operating point (vctrl {vctrl} V, outputs {outp} V, {outn} V)")
+    return vctrl, (outp + outn) / 2
+
+
+def cmfb_preset(vctrl, vocm):
+    return (f".ic v({CMFB_NODE})={vctrl:.6f} v(outp)={vocm:.6f} v(outn)={vocm:.6f}\n")
+
+
 def transient(stop_ns, step, data, probes):
     """Transient to stop_ns, writing the probes to data as a table."""
     return f""".tran 2n {stop_ns:.3f}n 0 {step}

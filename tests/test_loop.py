@@ -76,10 +76,10 @@ def test_low_frequency_gain(tmp_path):
     assert at == pytest.approx(1e3)
 
 
-def test_positive_feedback_is_refused(tmp_path):
+def test_positive_feedback_gives_no_margin(tmp_path):
     write_loop(tmp_path / "loop.dat", -two_pole(FREQUENCY, 1000, 10e3, 10e6), FREQUENCY)
-    with pytest.raises(loop.LoopError):
-        loop.phase_margin(*loop.read_loop(tmp_path / "loop.dat"))
+    margin, _ = loop.phase_margin(*loop.read_loop(tmp_path / "loop.dat"))
+    assert margin < 0
 
 
 # ---------------------------------------------------------------- worst case
@@ -183,4 +183,49 @@ def test_no_unity_crossing_fails(tmp_path, monkeypatch, capsys, dc_gain):
     # 0.5 stays below unity, 1e9 with these poles is still above it at 1 GHz
     gain = two_pole(FREQUENCY, dc_gain, 10e3, 30e6)
     write_loop(tmp_path / "loop_diff_hold4.dat", gain, FREQUENCY)
-    assert_fails(tmp_path, monkeypatch, capsys)
+    code, out = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert "pm_deg = " not in out.replace("cm_pm_deg = ", "")
+    assert "cm_pm_deg = " in out
+
+
+def inverted_loop(frequency, dc_gain, right_pole, pole):
+    """-A / ((1 - s/p1)(1 + s/p2)): a broken system with a right-half-plane pole."""
+    s = 1j * frequency
+    return -dc_gain / ((1 - s / right_pole) * (1 + s / pole))
+
+
+def test_inverted_loop_margin_known_answer(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    gain = inverted_loop(frequency, 300, 20e3, 8e6)
+    write_loop(tmp_path / "loop.dat", gain, frequency)
+    margin, crossover = loop.phase_margin(*loop.read_loop(tmp_path / "loop.dat"))
+    # |T| = 1 where 300^2 = (1 + (f/p1)^2)(1 + (f/p2)^2)
+    expected = math.degrees(math.atan(crossover / 20e3) - math.atan(crossover / 8e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 40 < margin < 80
+
+
+def test_inverted_loop_turning_the_wrong_way_has_negative_margin(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    # a left-half-plane pole turns the phase down from 180 degrees: no encirclement of -1
+    gain = -two_pole(frequency, 300, 20e3, 8e6)
+    write_loop(tmp_path / "loop.dat", gain, frequency)
+    margin, _ = loop.phase_margin(*loop.read_loop(tmp_path / "loop.dat"))
+    assert margin < 0
+
+
+def test_gain_below_unity_at_low_frequency_leaves_only_the_other_figure(tmp_path, monkeypatch, capsys):
+    write_cases(tmp_path, loops=("diff",))
+    for case in loop.CASES:
+        write_loop(tmp_path / f"loop_cm_{case}.dat", two_pole(FREQUENCY, 0.5, 10e3, 30e6), FREQUENCY)
+    code, out = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert "pm_deg = " in out
+    assert "cm_pm_deg = " not in out
+
+
+def test_no_loop_at_all_fails(tmp_path, monkeypatch, capsys):
+    code, out = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "pm_deg" not in out
