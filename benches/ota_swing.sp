@@ -51,8 +51,8 @@ set num_threads=1
 
 * ---------------------------------------------------------------- targets
 let first  = -1.00
-let step   = 0.02
-let points = 101
+let step   = 0.04
+let points = 51
 let targets = first + step*vector(points)
 let outp_v  = vector(points)
 let outn_v  = vector(points)
