@@ -186,3 +186,155 @@ These are open for the corner step. A single folded-cascode stage is
 unlikely to reach the swing budget at 1.08 V in this kit, so a second
 stage or a VCMI generator that does not rise when cold is the likely
 fix.
+
+2. Failures met while closing the corners
+=========================================
+
+Every figure in this section comes from the schematic netlists. Figures
+named after a bench come from ``signoff sim`` on that bench. The others
+come from single ngspice decks run by hand on the same netlists (the
+operating-point decks, the one-conversion profile and the common-mode
+transients), and they say so.
+
+2.1 First-cut OTA swing at ss_cold
+----------------------------------
+
+A DC sweep of the first-cut OTA at ss_cold (1.08 V, -40 C), by hand,
+found 70 dB of differential gain only from 0.528 to 0.561 V per side
+(70.2 dB at the centre), against 0.27 to 0.83 V. The gain-boosted NMOS
+cascodes hold the folding nodes one threshold up, and the single stage
+has no headroom left for the swing. This sweep decided the second stage.
+The OTA is now a PMOS-input folded cascode followed by a common-source
+stage with Miller compensation. Bench ``ota_swing`` shows 70 dB from
+0.065 to 0.979 V at tt and from 0.055 to 0.988 V at ss_cold, 0.130 to
+0.924 V at ss_hot and 0.038 to 1.003 V at ff_cold (first two-stage sizes).
+
+2.2 NMOS second stage put the cascode in triode when hot
+--------------------------------------------------------
+
+The first two-stage cut used NMOS common-source devices, so the first
+stage's output sat one NMOS VGS above ground. At ss_hot that is 0.234 V,
+and the NMOS cascode below it had 17 mV across it. The gain at the
+centre fell to 51 dB at ss_hot and 63 dB at tt (AC at the operating
+point, by hand). The second stage is now PMOS, so the first stage's
+output sits one VSG below VDD and tracks the PMOS cascodes at every
+corner.
+
+2.3 Common-mode feedback through two stages
+-------------------------------------------
+
+With the inverting second stage, a CMFB acting on the first stage's top
+sources or sinks becomes positive feedback. VCTRL now drives the NMOS
+devices MCk, whose current sets the top sources through the diodes MDk.
+That adds the missing inversion. The first stage always runs all four
+units, so the CMFB keeps the same authority in every bias state (R9).
+
+2.4 Quarter bias settled slowly with a Miller OTA
+-------------------------------------------------
+
+The Miller loop's bandwidth follows the first stage's gm over Cc, not the
+load, so switching the first stage down with the set made the unit set
+settle far too slowly: ``mdac_settle`` at tt gave an amplify error of
+15.9 LSB per cycle for the unit set at quarter bias. Only the second
+stage follows BS1 and BS0 now. After the change every set was within
+0.21 LSB at tt. The stretch row ota_current_ratio is missed as a result
+(0.62 at tt, bench ``convert``).
+
+2.5 Output common mode set by the first stage's balance
+-------------------------------------------------------
+
+The switched-capacitor CMFB turns every millivolt that VCTRL must move
+into a millivolt of output common mode. With 0.5 uA in each cascode
+branch the first stage was 43 % out of balance at tt (tail 14 % high,
+sinks 14 % low), and the output common mode sat 28 mV low (operating
+point, by hand). The cascode branch now carries as much as the pair, the
+tail and MC were resized, and the balanced output common mode is -10,
+-7, -5 and -12 mV from VCM at tt, ss_cold, ss_hot and ff_cold
+(operating point, by hand).
+
+2.6 Common-mode loop rang at 8 MHz
+----------------------------------
+
+One conversion at tt (by hand) showed the output common mode ringing by
+0.2 V at about 8 MHz. The common-mode path has a pole at VTOP, where
+twelve 4u/2u gates load the diodes, close to the loop's crossover.
+Driving the second-stage loads from VCTRL as well made the loop stable
+but put about 1 pF of gate on VCTRL against 146 fF of sense
+capacitance, and the output common mode then wandered by 35 mV between
+phases. CCM, a capacitor from VCTRL to ground, lowers the loop's
+crossover below the VTOP pole instead. At 600 fF ``ota_loop`` gave a
+common-mode margin of 33 degrees in the unit set at quarter bias (tt).
+At 1.35 pF it gives 52 degrees at tt and 53 degrees at ss_cold.
+
+2.7 A positive common-mode loop inside the break
+------------------------------------------------
+
+The common-mode return ratio at the VCS-VCTRL break is negative below
+about 1 MHz (-105 to -440 at 1 kHz, ``ota_loop`` at tt). A second
+common-mode loop closes inside the break: the output common mode moves
+the summing nodes through B, the pair's tail current follows its input
+common mode, and the two inverting stages make that loop positive. The
+system with the break open then has a right-half-plane pole, and the
+closed loop is stable when the return ratio's phase turns up from 180
+degrees and encircles -1 once. ``pincyc.loop`` takes the margin as the
+angle between the gain at its last unity crossing and -1 in that case.
+The converter transients settle, so the reading agrees with the
+circuit.
+
+2.8 Operating point of the loop bench
+-------------------------------------
+
+With the two-stage OTA the ten-case loop deck found no operating point:
+Newton, gmin stepping and source stepping all failed at tt. The deck
+now solves one bias cell and one OTA at 130 C, sweeps it down to the
+corner's temperature, and uses its node voltages as node sets for the
+ten cases, which then converge by Newton in about a minute of CPU.
+
+2.9 Hold phase margin of the largest set
+----------------------------------------
+
+With Cc at 0.39 pF the full set in hold (B alone in feedback, so the
+feedback factor is near one, and A loading the output) had 38 to 43
+degrees at ss_cold, ss_hot and ff_cold (``ota_loop``). Cc is now
+0.73 pF and the second stage carries 3.5 uA a unit: 64.8 degrees at tt
+and 65.0 at ss_cold. The unit set at quarter bias now settles more
+slowly (``mdac_settle`` at tt, 4.1 LSB of amplify error a cycle for the
+unit set, referred to that cycle's input, against 0.07 LSB before).
+
+2.10 First conversion waited for the CMFB
+-----------------------------------------
+
+The bench preset (P1 and P2 together for 30 ns) could not set the CMFB
+charge, because the OTA outputs overrode the small preset switches. The
+output common mode started 49 mV off and took three clocks to come
+within 10 mV (one conversion by hand). The converter benches now solve
+the OTA's balanced CMFB point at the corner in a small operating-point
+deck and start the transient from it (``.ic`` on VCS and the outputs).
+``convert`` at tt then gives an output common mode within 9.5 mV of VCM
+at every hold and amplify phase.
+
+2.11 CPU time of a conversion
+-----------------------------
+
+A profile of one conversion at tt (``rusage all``, by hand, first two-stage
+sizes, 14 clocks) gave 72 s: 64.7 s of device load, 22,191 iterations
+over 6,067 time points, 1,075 of them rejected. The same deck with
+``reltol=3e-4`` took 50 s against 63 s for 1e-4 in a repeat run, with
+the same eleven decisions and residues within 0.003 LSB referred to the
+input. With ``reltol=1e-3`` a decision changed, so that was not taken.
+The run now also stops 10 ns after the last decision is read and starts
+with one reset clock, 11.9 clocks in all. ``convert`` at tt then took
+958 s of CPU for its sixteen conversions with three other benches
+running beside it.
+
+2.12 OTA offset (attempt 2)
+---------------------------
+
+``ota_offset`` at tt over 30 samples gives an input offset sigma of
+2.84 mV against 0.6 mV. The pair (24u/2u) contributes about 0.45 mV.
+The rest comes from the sinks and top sources, which run in weak
+inversion near the pair's current density, so their gm exceeds the
+pair's and their threshold mismatch reaches the input almost undivided.
+Attempt 1 was the first cut (9 LSB worst code in ``convert`` over five
+samples). Meeting 0.6 mV needs the sinks and top sources in strong
+inversion with several times their area, or offset sampling in S.

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------
 # rig.py : bench sources shared by the command benches
 # ----------------------------------------------------------------
+import os
 from pathlib import Path
 
 from . import phases, spice
@@ -123,11 +124,25 @@ csrv    e      0      1
 bip     inp    0      v = v(vcmi) + v(e)/2
 bin     inn    0      v = v(vcmi) - v(e)/2
 bcm     vctrl  0      v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
-.nodeset v(outp)=0.55 v(outn)=0.55 v(xota.xp)={{vdd-0.5}} v(xota.xn)={{vdd-0.5}}
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xota.xp)={{vdd-0.5}} v(xota.xn)={{vdd-0.5}} v(vctrl)=0.3 v(xota.vtop)={{vdd-0.4}} v(e)=0
+.nodeset v(vbn)=0.3 v(vbp)={{vdd-0.45}} v(vbnc)=0.55 v(vbpc)={{vdd-0.7}} v(vcmi)={{vdd-0.85}}
+btemper temper 0      v = temper
 .control
 set num_threads=1
-op
-echo preset vctrl $&v(vctrl) vocm $&v(outp) $&v(outn)
+* The bias cell has false operating points when cold, so the point is
+* found at 130 C and followed down to the corner's temperature.
+let corner_temp = $temp
+let steps = ceil((130 - corner_temp)/5) + 1
+let step = (corner_temp - 130)/steps
+let stop = corner_temp + step/10
+dc temp 130 $&stop $&step
+let last = length(v(vctrl)) - 1
+let at_temp = v(temper)[last]
+let vctrl_v = v(vctrl)[last]
+let outp_v = v(outp)[last]
+let outn_v = v(outn)[last]
+let vbn_v = v(vbn)[last]
+echo preset temp $&at_temp vctrl $&vctrl_v vocm $&outp_v $&outn_v vbn $&vbn_v
 .endc
 .end
 """
@@ -144,12 +159,19 @@ def balanced_cmfb(folder):
     deck.write_text(cmfb_deck(folder))
     spice.run(deck, log, [])
     found = [line.split() for line in log.read_text().splitlines() if line.startswith("preset ")]
-    if len(found) != 1 or len(found[0]) != 6:
+    if len(found) != 1 or len(found[0]) != 10:
         raise spice.SpiceError(f"{log}: no preset line")
-    vctrl, outp, outn = (float(found[0][i]) for i in (2, 4, 5))
-    if not (0 < vctrl < 1.5 and abs((outp + outn) / 2 - VCM_V) < 0.1):
-        raise spice.SpiceError(f"{log}: no balanced operating point (vctrl {vctrl} V, outputs {outp} V, {outn} V)")
-    return vctrl, (outp + outn) / 2
+    temp, vctrl, outp, outn, vbn = (float(found[0][i]) for i in (2, 4, 6, 7, 9))
+    if abs(temp - float(os.environ.get("SIGNOFF_TEMP", temp))) > 0.01:
+        raise spice.SpiceError(f"{log}: the temperature sweep stopped at {temp} C")
+    vocm = (outp + outn) / 2
+
+    # At the cold corners ngspice may reach this point only through its
+    # transient fallback, so the point is taken only where it obeys the CMFB's law.
+    if not (0.05 < vctrl < 1.0 and abs(vocm - VCM_V) < 0.1 and abs((vocm - VCM_V) - (vctrl - vbn)) < 0.003):
+        raise spice.SpiceError(f"{log}: no balanced operating point "
+                               f"(vctrl {vctrl} V, vbn {vbn} V, outputs {outp} V, {outn} V)")
+    return vctrl, vocm
 
 
 def cmfb_preset(vctrl, vocm):
