@@ -8,9 +8,20 @@ XSCHEM_RUN := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; s
 CONFIG     := signoff/pincyc.toml
 CORNER     ?= tt
 
-.PHONY: netlist convert bench test signoff clean
+LAYOUTS    := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
+MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: netlist layout convert bench test signoff clean
 
 netlist: $(NETLISTS)
+
+# ---------------- layout ----------------
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC_RUN) $< >build/layout/$*.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # xschem wants its own folder under HOME, which CI starts without
 build/netlist/%.spice: cells/%.sch

@@ -142,7 +142,117 @@ They are kept here with their state.
        LVS and extraction on it, and use that netlist in mdac_settle.
      - Not built yet (pending, with the layout).
 
-3. Runs
+3. Findings of the first-cut review
+===================================
+
+The first cut was read as netlists and waveforms, and the plan was then
+revised and read again. These findings add to the two reviews above. A
+bench named here is one of ``signoff/pincyc.toml`` on the schematic
+netlists. R15 and R17 concern the logic and the phase generator, which
+are not built yet.
+
+.. list-table:: Findings of the first-cut review
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R9
+     - At ss_cold the output common mode sat 0.10 to 0.15 V low at full
+       bias, because the CMFB steered only one of four bias units.
+     - serious
+     - The OTA's first stage always runs all four units and the CMFB
+       sets all of its top sources through VCTRL, MC and VTOP. Only the
+       second stage follows the bias state.
+     - Row ``output_cm`` (project's own): ``convert`` prints the output
+       common mode's largest distance from VCM at the end of every hold
+       and amplify phase, at most 30 mV at every corner.
+   * - R10
+     - VCMI from an NMOS diode rose to 0.36 V cold and left the tail
+       source 66 mV.
+     - serious
+     - VCMI comes from a PMOS replica of the input pair 0.3 V below VDD
+       (cell ``bias``), so it falls to about 0.19 V at ss_cold.
+     - Row ``tail_headroom`` (project's own): ``convert`` prints the least
+       voltage across the tail source through a conversion, at least
+       100 mV. It also prints the lowest summing-node voltage.
+   * - R11
+     - First-cycle settling missed 0.25 LSB while the converter used 37 uW.
+     - serious
+     - Two-stage OTA with 0.73 pF Miller capacitors and 3.5 uA a unit in
+       the second stage.
+     - Row ``settling_first_cycle`` (``mdac_settle``), with the stretch
+       row ``ota_current_ratio`` printed by ``convert``.
+   * - R12
+     - A 0 V source inside the OTA broke the common-mode loop.
+     - serious
+     - VCS and VCTRL are two ports of ``ota``, joined in
+       ``spice/mdac.spice``.
+     - ``ota_loop`` breaks the loop between the two pins. LVS of the drawn
+       OTA is not built yet.
+   * - R13
+     - The loop bench loaded the OTA with lumped capacitors.
+     - serious
+     - Every case is built from the real ``mdac_caps``,
+       ``mdac_switches``, comparators and ladder, broken at the ota's pins.
+     - Rows ``ota_phase_margin`` and ``ota_cm_phase_margin``, worst of ten
+       cases.
+   * - R14
+     - The converter bench took 2,700 s of CPU per corner.
+     - serious
+     - Bench controls drive the IP's gates through 100 ohm, reltol is
+       3e-4, a run stops after the last decision and starts from the
+       CMFB's balanced point with one reset clock.
+     - The CPU time that ``convert`` prints at every run (design notes
+       2.11).
+   * - R15
+     - Set selects clocked by CLK change inside the phases they gate.
+     - serious
+     - Selects registered at the fall of P2, phases declared as
+       generated clocks in the flow.
+     - Not built yet: comes with pincyc_seq and the flow (pending).
+   * - R16
+     - The converter rows would never simulate the drawn MDAC.
+     - serious
+     - The converter benches will simulate the flat extraction of the
+       whole drawn MDAC.
+     - Not built yet: only the capacitor array is drawn (pending).
+   * - R17
+     - Kit delay chains in phase_gen would spend the CPU budget.
+     - serious
+     - Bias-starved stages for the short intervals, the CMFB preset by an
+       initial condition.
+     - The preset is built (design notes 2.10). phase_gen is not built
+       yet (pending).
+   * - R18
+     - A single folded-cascode stage might not swing the first residue
+       at ss_cold.
+     - serious
+     - The DC sweep of the first cut missed (design notes 2.1), so a
+       second stage follows the folded cascode.
+     - Rows ``ota_swing_low`` and ``ota_swing_high`` (project's own) of
+       bench ``ota_swing``, at every corner.
+   * - R19
+     - VCMI of 0.30 V left the input pair half its common-mode margin at
+       ss_cold.
+     - serious
+     - The replica of R10, with the bottom-plate switches and the summing
+       node checked at that level.
+     - Rows ``tail_headroom`` and ``ota_swing_low``, and the summing-node
+       low that ``convert`` prints.
+
+The cases of the second review now stand as follows. C1 and C2 are
+unchanged: the bench drives the strobe at both ends of its range and
+follows the shedding order, and phase_gen and the gating logic are not
+built yet. C3 is built: ``mdac_settle`` prints the amplify and hold
+errors of every set in its own bias state. C4 is open: the capacitor
+array is drawn (``layout/mdac_caps.tcl``), and the OTA, the switches and
+the MDAC cell that wires them are not.
+
+4. Runs
 =======
 
 Every figure below comes from the schematic netlists of the leaf cells
