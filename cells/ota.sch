@@ -354,7 +354,7 @@ C {lab_pin.sym} 1900 -920 0 0 {name=l246 sig_type=std_logic lab=RTP}
 C {sg13g2_pr/cap_cmim.sym} 2100 -950 0 0 {name=CR2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -980 0 0 {name=l247 sig_type=std_logic lab=RBN}
 C {lab_pin.sym} 2100 -920 0 0 {name=l248 sig_type=std_logic lab=RTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -800 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -800 0 0 {name=MR1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -830 0 0 {name=l249 sig_type=std_logic lab=RTP}
 C {lab_pin.sym} 1920 -770 0 0 {name=l250 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1880 -800 0 0 {name=l251 sig_type=std_logic lab=P1}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 1920 -430 0 0 {name=l265 sig_type=std_logic lab=RBP}
 C {lab_pin.sym} 1920 -370 0 0 {name=l266 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1880 -400 0 0 {name=l267 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1920 -400 0 0 {name=l268 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -800 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -800 0 0 {name=MR2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -830 0 0 {name=l269 sig_type=std_logic lab=RTN}
 C {lab_pin.sym} 2120 -770 0 0 {name=l270 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2080 -800 0 0 {name=l271 sig_type=std_logic lab=P1}
@@ -410,3 +410,14 @@ C {lab_pin.sym} 2300 -1070 0 0 {name=l290 sig_type=std_logic lab=VSS}
 T {CCM slows the common-mode loop below the VTOP pole} 2300 -1170 0 0 0.2 0.2 {}
 T {0.3u/0.13u on the CR and VCS side: their channel charge shifts the output common mode} 1900 -300 0 0 0.2 0.2 {}
 T {VCS and VCTRL are joined outside the cell, where the common-mode loop can be broken} 1900 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=MR11 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -770 0 0 {name=l901 sig_type=std_logic lab=RTP}
+C {lab_pin.sym} 2520 -830 0 0 {name=l902 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2480 -800 0 0 {name=l903 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 2520 -800 0 0 {name=l904 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -800 0 0 {name=MR12 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -770 0 0 {name=l905 sig_type=std_logic lab=RTN}
+C {lab_pin.sym} 2720 -830 0 0 {name=l906 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2680 -800 0 0 {name=l907 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 2720 -800 0 0 {name=l908 sig_type=std_logic lab=VDD}
+T {CR meets VCM through gates like the output side: at ss_cold a lone NMOS is off at 0.55 V} 2500 -880 0 0 0.2 0.2 {}
