@@ -76,7 +76,7 @@ C {lab_pin.sym} 620 -430 0 0 {name=l45 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 580 -400 0 0 {name=l46 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 620 -370 0 0 {name=l47 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 620 -400 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MN7 l=24u w=4.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MN7 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l49 sig_type=std_logic lab=X3}
 C {lab_pin.sym} 580 -300 0 0 {name=l50 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 -270 0 0 {name=l51 sig_type=std_logic lab=S3}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 620 -230 0 0 {name=l53 sig_type=std_logic lab=S3}
 C {lab_pin.sym} 580 -200 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -170 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 -200 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {VBNC, weak diode at 1.5 uA, for the VBN cascode, set for 0.3 V at the folding node} 900 -980 0 0 0.3 0.3 {}
+T {VBNC, weak diode at 1.5 uA, for the VBN cascode} 900 -980 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=MP7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -770 0 0 {name=l57 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 880 -800 0 0 {name=l58 sig_type=std_logic lab=VSS}
@@ -97,13 +97,13 @@ C {lab_pin.sym} 920 -670 0 0 {name=l61 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 880 -700 0 0 {name=l62 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -730 0 0 {name=l63 sig_type=std_logic lab=S4}
 C {lab_pin.sym} 920 -700 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MN9 l=18u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MN9 l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l65 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 880 -500 0 0 {name=l66 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 920 -470 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -500 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {VBPC, replica of the output cascode below 0.23 V of IR drop} 1200 -980 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP9 l=1u w=5.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=MP9 l=1u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -770 0 0 {name=l69 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1180 -800 0 0 {name=l70 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1220 -830 0 0 {name=l71 sig_type=std_logic lab=VR}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 1520 -620 0 0 {name=l303 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1520 -680 0 0 {name=l304 sig_type=std_logic lab=SR}
 C {lab_pin.sym} 1480 -650 0 0 {name=l305 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1520 -650 0 0 {name=l306 sig_type=std_logic lab=SR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MR2 l=24u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -500 0 0 {name=MR2 l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -530 0 0 {name=l307 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1520 -470 0 0 {name=l308 sig_type=std_logic lab=SR2}
 C {lab_pin.sym} 1480 -500 0 0 {name=l309 sig_type=std_logic lab=VBN}
@@ -145,12 +145,12 @@ C {lab_pin.sym} 0 30 0 0 {name=l96 sig_type=std_logic lab=VBP}
 C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CD3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 0 {name=l97 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 200 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1400 -800 0 0 {name=R1 w=0.5e-6 l=16.5e-6 model=rhigh body=VSS spiceprefix=X b=3 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -800 0 0 {name=R1 w=0.5e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -830 0 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 -770 0 0 {name=l100 sig_type=std_logic lab=VR}
-T {16u/2u in 8u fingers, the OTA tail copies this density} 360 -420 0 0 0.2 0.2 {}
+T {16u/2u in 8u fingers, the OTA tail and top sources copy this density} 360 -420 0 0 0.2 0.2 {}
 T {6u/1u: density of the OTA output cascode} 360 -320 0 0 0.2 0.2 {}
-T {4.3u/24u: 2.7 uA in strong inversion, the density of the sinks, loads and MC} 660 -320 0 0 0.2 0.2 {}
+T {6u/2u: 2.5 uA, a sink unit carries 1.5 times this} 660 -320 0 0 0.2 0.2 {}
 T {3u/1u: at the triode edge, so X3 follows the folding node} 660 -420 0 0 0.2 0.2 {}
-T {5.2u/1u: density of the PMOS cascode at full bias} 1260 -820 0 0 0.2 0.2 {}
-T {rhigh 0.5u x 16.5u, 4 segments: 0.25 V VSD for the top sources} 1460 -850 0 0 0.2 0.2 {}
+T {2.6u/1u: density of MCP1 at full bias} 1260 -820 0 0 0.2 0.2 {}
+T {rhigh 0.5u x 15u, 4 segments, 180 kOhm: 0.23 V VSD for the top sources} 1460 -850 0 0 0.2 0.2 {}

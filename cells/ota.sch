@@ -38,32 +38,32 @@ C {lab_pin.sym} 20 -970 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 -1030 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -1000 0 0 {name=l7 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -1000 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MUP0 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -900 0 0 {name=MUP0 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -870 0 0 {name=l9 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 20 -930 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -900 0 0 {name=l11 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -900 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MUN0 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -800 0 0 {name=MUN0 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -770 0 0 {name=l13 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 20 -830 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -800 0 0 {name=l15 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -800 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MD0 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=MD0 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 0 {name=l17 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -730 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -700 0 0 {name=l19 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -700 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MC0 l=24u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MC0 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l21 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -500 0 0 {name=l23 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 20 -500 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MBP0 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=MBP0 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l25 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 20 -370 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -400 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MBN0 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MBN0 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l29 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 20 -270 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -300 0 0 {name=l31 sig_type=std_logic lab=VBN}
@@ -83,12 +83,12 @@ C {lab_pin.sym} 20 130 0 0 {name=l41 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 70 0 0 {name=l42 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} -20 100 0 0 {name=l43 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 20 100 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MLP0 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MLP0 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l45 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 330 0 0 {name=l46 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} -20 300 0 0 {name=l47 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MLN0 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MLN0 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} -20 400 0 0 {name=l51 sig_type=std_logic lab=VBN}
@@ -103,32 +103,32 @@ C {lab_pin.sym} 320 -970 0 0 {name=l57 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -1030 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -1000 0 0 {name=l59 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -1000 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MUP1 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -900 0 0 {name=MUP1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -870 0 0 {name=l61 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 320 -930 0 0 {name=l62 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -900 0 0 {name=l63 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -900 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MUN1 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MUN1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -770 0 0 {name=l65 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 320 -830 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -800 0 0 {name=l67 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -800 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MD1 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MD1 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -670 0 0 {name=l69 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -730 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -700 0 0 {name=l71 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -700 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MC1 l=24u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MC1 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l73 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -470 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -500 0 0 {name=l75 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 320 -500 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MBP1 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=MBP1 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l77 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 320 -370 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -400 0 0 {name=l79 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 -400 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MBN1 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MBN1 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l81 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 320 -270 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -300 0 0 {name=l83 sig_type=std_logic lab=VBN}
@@ -148,12 +148,12 @@ C {lab_pin.sym} 320 130 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 70 0 0 {name=l94 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 280 100 0 0 {name=l95 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 320 100 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MLP1 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MLP1 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l97 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 320 330 0 0 {name=l98 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 280 300 0 0 {name=l99 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 300 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MLN1 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MLN1 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l101 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 430 0 0 {name=l102 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 280 400 0 0 {name=l103 sig_type=std_logic lab=VBN}
@@ -168,32 +168,32 @@ C {lab_pin.sym} 620 -970 0 0 {name=l109 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 -1030 0 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -1000 0 0 {name=l111 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -1000 0 0 {name=l112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MUP2 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -900 0 0 {name=MUP2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -870 0 0 {name=l113 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 620 -930 0 0 {name=l114 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -900 0 0 {name=l115 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -900 0 0 {name=l116 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MUN2 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=MUN2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -770 0 0 {name=l117 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 620 -830 0 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -800 0 0 {name=l119 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -800 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MD2 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MD2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -670 0 0 {name=l121 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -730 0 0 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -700 0 0 {name=l123 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -700 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MC2 l=24u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MC2 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 0 {name=l125 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -470 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -500 0 0 {name=l127 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 620 -500 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MBP2 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=MBP2 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l129 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 620 -370 0 0 {name=l130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -400 0 0 {name=l131 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 -400 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MBN2 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -300 0 0 {name=MBN2 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l133 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 620 -270 0 0 {name=l134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -300 0 0 {name=l135 sig_type=std_logic lab=VBN}
@@ -213,12 +213,12 @@ C {lab_pin.sym} 620 130 0 0 {name=l145 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 620 70 0 0 {name=l146 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 580 100 0 0 {name=l147 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 100 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLP2 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLP2 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l149 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 330 0 0 {name=l150 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 580 300 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 300 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLN2 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLN2 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l153 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 620 430 0 0 {name=l154 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 580 400 0 0 {name=l155 sig_type=std_logic lab=VBN}
@@ -233,32 +233,32 @@ C {lab_pin.sym} 920 -970 0 0 {name=l161 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 -1030 0 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -1000 0 0 {name=l163 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 920 -1000 0 0 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=MUP3 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -900 0 0 {name=MUP3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -870 0 0 {name=l165 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 920 -930 0 0 {name=l166 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -900 0 0 {name=l167 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -900 0 0 {name=l168 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=MUN3 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -800 0 0 {name=MUN3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -770 0 0 {name=l169 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 920 -830 0 0 {name=l170 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -800 0 0 {name=l171 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -800 0 0 {name=l172 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MD3 l=6u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -700 0 0 {name=MD3 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -670 0 0 {name=l173 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -730 0 0 {name=l174 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -700 0 0 {name=l175 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -700 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC3 l=24u w=2.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC3 l=2u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l177 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -470 0 0 {name=l178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -500 0 0 {name=l179 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 920 -500 0 0 {name=l180 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MBP3 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=MBP3 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l181 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 920 -370 0 0 {name=l182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -400 0 0 {name=l183 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 -400 0 0 {name=l184 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MBN3 l=24u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=MBN3 l=2u w=4.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -330 0 0 {name=l185 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 920 -270 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -300 0 0 {name=l187 sig_type=std_logic lab=VBN}
@@ -278,12 +278,12 @@ C {lab_pin.sym} 920 130 0 0 {name=l197 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 70 0 0 {name=l198 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 880 100 0 0 {name=l199 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 920 100 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLP3 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLP3 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l201 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 330 0 0 {name=l202 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 880 300 0 0 {name=l203 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 300 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MLN3 l=24u w=7.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MLN3 l=2u w=8.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l205 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 430 0 0 {name=l206 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 880 400 0 0 {name=l207 sig_type=std_logic lab=VBN}
@@ -294,13 +294,13 @@ C {lab_pin.sym} 920 530 0 0 {name=l210 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 500 0 0 {name=l211 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} 920 500 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {6.4u/2u at the VBP density: 1.0 uA} 60 -1020 0 0 0.2 0.2 {}
-T {4u/6u: 1.2 uA, strong inversion, so its mismatch is small at the input} 60 -920 0 0 0.2 0.2 {}
+T {4u/2u: 0.5 uA, mirrors MD} 60 -920 0 0 0.2 0.2 {}
 T {MD carries the MC current, so VTOP sets the top sources from VCTRL} 60 -720 0 0 0.2 0.2 {}
-T {2.15u/24u at the VBN density: 1.2 uA when VCTRL = VBN} 60 -520 0 0 0.2 0.2 {}
-T {2.8u/24u: 1.7 uA, half a pair unit plus the cascode branch, strong inversion for offset} 60 -420 0 0 0.2 0.2 {}
+T {MC at the VBN density: 0.5 uA when VCTRL = VBN} 60 -520 0 0 0.2 0.2 {}
+T {2.4u/2u: 1.0 uA, half the pair current plus the cascode branch} 60 -420 0 0 0.2 0.2 {}
 T {4u/0.13u: a few mV at 2.5 uA} 60 -120 0 0 0.2 0.2 {}
 T {8u/0.5u second stage, weak inversion for gm, so X sits one VSG below VDD at every corner} 60 -20 0 0 0.2 0.2 {}
-T {7.7u/24u: 5.2 uA second-stage load at the VBN density} 60 280 0 0 0.2 0.2 {}
+T {6u/2u: 2.5 uA second-stage load at the VBN density} 60 280 0 0 0.2 0.2 {}
 T {Input pair in its own well, folded cascode} 1300 -1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1100 0 0 {name=M1 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1070 0 0 {name=l213 sig_type=std_logic lab=FN}
@@ -312,12 +312,12 @@ C {lab_pin.sym} 1520 -1070 0 0 {name=l217 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 1520 -1130 0 0 {name=l218 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1480 -1100 0 0 {name=l219 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1520 -1100 0 0 {name=l220 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -900 0 0 {name=MCPP l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -900 0 0 {name=MCPP l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -870 0 0 {name=l221 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 1320 -930 0 0 {name=l222 sig_type=std_logic lab=UP}
 C {lab_pin.sym} 1280 -900 0 0 {name=l223 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1320 -900 0 0 {name=l224 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -900 0 0 {name=MCPN l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -900 0 0 {name=MCPN l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -870 0 0 {name=l225 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1520 -930 0 0 {name=l226 sig_type=std_logic lab=UN}
 C {lab_pin.sym} 1480 -900 0 0 {name=l227 sig_type=std_logic lab=VBPC}

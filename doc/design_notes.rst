@@ -327,14 +327,40 @@ with one reset clock, 11.9 clocks in all. ``convert`` at tt then took
 958 s of CPU for its sixteen conversions with three other benches
 running beside it.
 
-2.12 OTA offset (attempt 2)
----------------------------
+2.12 OTA offset
+---------------
 
-``ota_offset`` at tt over 30 samples gives an input offset sigma of
-2.84 mV against 0.6 mV. The pair (24u/2u) contributes about 0.45 mV.
-The rest comes from the sinks and top sources, which run in weak
-inversion near the pair's current density, so their gm exceeds the
-pair's and their threshold mismatch reaches the input almost undivided.
-Attempt 1 was the first cut (9 LSB worst code in ``convert`` over five
-samples). Meeting 0.6 mV needs the sinks and top sources in strong
-inversion with several times their area, or offset sampling in S.
+Attempt 1 was the first cut: 9 LSB worst code over five samples in
+``convert``. Attempt 2, the first two-stage sizing, gave an input offset
+sigma of 2.84 mV over 30 samples in ``ota_offset`` at tt, against
+0.6 mV. The pair (24u/2u) contributes about 0.45 mV. The sinks and top
+sources ran in weak inversion near the pair's current density, so their
+gm exceeded the pair's and their threshold mismatch reached the input
+almost undivided.
+
+Attempt 3 runs them in strong inversion at long length: sinks 2.8u/24u,
+top sources and their diodes 4u/6u, and every NMOS on VBN or VCTRL
+(MCk, the second-stage loads, the VBN reference MN7 and the VCMI
+replica's sink MR2) at 24 um, so the mirrors keep tracking. The sinks
+need about 0.26 V, so MN9 grew to 0.5u/18u and the folding node sits at
+0.39 V at tt and 0.30 V at ss_cold. The PMOS cascodes grew to 16u/1u to
+leave the top sources room. ``ota_offset`` at tt gives 0.549 mV over 30
+samples, against a hand estimate of 0.67 mV (pair 0.45, sinks 0.37, top
+sources 0.32), so the margin is small. Two intermediate sizings failed:
+short devices at the old lengths drew extra current from their drain
+voltage (top sources 14 mV inside triode at tt), and MR2 at 4.3u/24u
+raised VCMI to 0.514 V at tt, where the centre point of ``ota_swing``
+found no DC solution. With the long MCk the common-mode loop has a third
+of its former gain, and ``ota_loop`` gives 66.1 degrees at tt and 64.9
+at ss_cold (pm_deg 63.2 and 63.3).
+
+2.13 CMFB refresh switch off at ss_cold
+---------------------------------------
+
+``convert`` at ss_cold (attempt 2 sizing) gave every code within 1 LSB,
+but the output common mode climbed by up to 116 mV over a full-scale
+conversion while a small input stayed within 26 mV. The P1 switch that
+returns CR's output plate to VCM was a lone 0.3u/0.13u NMOS, which is
+off at 0.55 V with the slow threshold at -40 C, so CR kept the previous
+output level and its refresh followed the signal. Both CR plates now
+meet VCM through transmission gates of 1u/0.5u, like the output side.
