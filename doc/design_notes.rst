@@ -354,6 +354,15 @@ found no DC solution. With the long MCk the common-mode loop has a third
 of its former gain, and ``ota_loop`` gives 66.1 degrees at tt and 64.9
 at ss_cold (pm_deg 63.2 and 63.3).
 
+Attempt 3 was not taken. In ``convert`` at tt, and in one conversion by
+hand, its output common mode ran to ground and then to VDD within the
+first microseconds. The positive common-mode loop of note 2.7 grew with
+the first stage's gain (97 dB at the centre against 79 dB) while the
+long MCk cut the CMFB's gain to a third, so the positive loop won. The
+OTA is back at the attempt-2 sizes, and the offset row stays open. A
+cascoded tail, which takes the pair's input common mode out of the
+positive loop, was not tried.
+
 2.13 CMFB refresh switch off at ss_cold
 ---------------------------------------
 
