@@ -36,3 +36,9 @@ signoff: netlist
 
 clean:
 	rm -rf build runs
+
+# ---------------- crossings ----------------
+# crossing corners outside CI, recorded in doc/crossings.txt
+.PHONY: crossings
+crossings: netlist
+	python3 crossings/run.py
