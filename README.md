@@ -27,7 +27,8 @@ The converter is built as follows. Leaf blocks are xschem schematics in
          |     +-----------+   VBP VBPC VBN VBNC VCMI   +------+
          |     |   ota     |<---------------------------| bias |<-- IBIAS
          |     | folded    |   BS1 BS0 (full/half/qtr)  +------+
-         |     | cascode,  |
+         |     | cascode + |
+         |     | 2nd stage,|
          |     | SC CMFB   |
          |     +-----------+
          |       | OUT
@@ -44,20 +45,23 @@ The converter is built as follows. Leaf blocks are xschem schematics in
 
 | file | level | contents |
 |---|---|---|
-| `cells/bias.sch` | leaf | cascode mirrors from IBIAS, VCMI replica with decoupling |
+| `cells/bias.sch` | leaf | cascode mirrors from IBIAS, VCMI from a replica of the OTA's input pair |
 | `cells/ref_ladder.sch` | leaf | rppd ladder 3:2:3 with decoupled taps |
-| `cells/ota.sch` | leaf | PMOS-input folded cascode, SC CMFB, switchable bias units |
+| `cells/ota.sch` | leaf | PMOS-input folded cascode, switchable class-A second stage with Miller capacitors, SC CMFB on every first-stage unit |
 | `cells/comparator.sch` | leaf | StrongARM with equal signal and reference pairs |
 | `cells/mdac_caps.sch` | leaf | 64 cap_cmim units and dummies |
 | `cells/mdac_switches.sch` | leaf | sampling, DAC, hold and shedding switches |
 | `cells/dac_ctrl.sch` | leaf | decision register at the fall of CLK, DAC selects |
-| `spice/mdac.spice` | SPICE | OTA, capacitors and switches |
+| `spice/mdac.spice` | SPICE | OTA, capacitors and switches, CMFB pins joined |
+| `layout/mdac_caps.tcl` | Magic | capacitor array, common centroid with a dummy ring |
 | `spice/pincyc_core.spice` | SPICE | the analog converter with its register |
 
 The sequencer, the phase generator and the adder in logic come in a
 later step. Until then the benches drive the phases from a schedule
-(`pincyc/phases.py`) through 100 ohm into kit buffers, and the code is
-formed in Python (`pincyc/correction.py`).
+(`pincyc/phases.py`) through 100 ohm with 1 ns edges straight into the
+IP's own gates, and the code is formed in Python
+(`pincyc/correction.py`). Only the capacitor array is drawn so far; the
+OTA, the switches and the MDAC cell that wires them are not.
 
 ## 2. Results
 
