@@ -373,3 +373,23 @@ returns CR's output plate to VCM was a lone 0.3u/0.13u NMOS, which is
 off at 0.55 V with the slow threshold at -40 C, so CR kept the previous
 output level and its refresh followed the signal. Both CR plates now
 meet VCM through transmission gates of 1u/0.5u, like the output side.
+
+2.14 First-cycle settling at ss_hot
+-----------------------------------
+
+Attempt 1 is note 1.12. Attempt 2, the two-stage OTA of note 2.4 with
+the CMFB gates of note 2.13, met the row at tt (0.0108 LSB), ss_cold
+(0.0068) and ff_cold (0.0023), and missed it at ss_hot with 0.2545 LSB
+against 0.25 (``signoff run`` of the whole configuration, schematic).
+The input pair runs in weak inversion, so its gm falls with the thermal
+voltage at 125 C, and the wcs Miller capacitors are 10% larger: the
+first residue settles with about 1.5 times the time constant of tt.
+
+Attempt 3 widens the tail units from 5.6u to 6.3u (pair 4.5 uA at tt
+against 4.0 uA) and, to keep the second pole ahead of the faster first
+stage, the second-stage units from 11u to 12.4u and their loads from
+8.4u to 9.4u (6.1 uA a side and unit at tt against 5.2 uA).
+``mdac_settle`` then gives 0.1295 LSB at ss_hot and 0.0073 LSB at tt,
+and ``ota_loop`` gives pm_deg 64.19 and cm_pm_deg 49.08 at ff_cold
+(63.63 and 47.34 before) and 65.87 and 57.6 at ss_hot (``signoff sim``
+at each corner, schematic).
