@@ -15,6 +15,12 @@ MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/m
 
 netlist: $(NETLISTS)
 
+# ---------------- python packages ----------------
+build/python.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q -r requirements.txt
+	@touch $@
+
 # ---------------- layout ----------------
 layout: $(LAYOUTS)
 
@@ -31,18 +37,18 @@ build/netlist/%.spice: cells/%.sch
 
 # ---------------- benches ----------------
 # the sixteen codes, without the mismatch samples
-convert: netlist
+convert: netlist build/python.stamp
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
 	@grep "^vin" build/signoff/pincyc.sim.convert/spec/convert/$(CORNER)/command.log
 
-bench: netlist
+bench: netlist build/python.stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------- tests and sign-off ----------------
-test: netlist
+test: netlist build/python.stamp
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist build/python.stamp
 	signoff run $(CONFIG)
 
 clean:
@@ -51,5 +57,5 @@ clean:
 # ---------------- crossings ----------------
 # crossing corners outside CI, recorded in doc/crossings.txt
 .PHONY: crossings
-crossings: netlist
+crossings: netlist build/python.stamp
 	python3 crossings/run.py

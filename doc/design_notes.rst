@@ -393,3 +393,26 @@ stage, the second-stage units from 11u to 12.4u and their loads from
 and ``ota_loop`` gives pm_deg 64.19 and cm_pm_deg 49.08 at ff_cold
 (63.63 and 47.34 before) and 65.87 and 57.6 at ss_hot (``signoff sim``
 at each corner, schematic).
+
+2.15 Codes under mismatch
+-------------------------
+
+The OTA's input offset shifts every code. By hand analysis of the
+four-capacitor stage, an offset Vos at the summing nodes adds 2 Vos to
+the first residue and Vos to each later one, so the code moves by about
+1.5 Vos referred to the input, while comparator offsets are absorbed by
+the redundancy.
+
+Attempt 1 was the first cut, with 9 LSB worst over the five samples of
+``codes_mismatch``. Attempt 2, the two-stage OTA, gave 6 LSB worst
+(sample 4), with code offsets of -0.19, 1.50, 2.38, -5.00 and -2.19 LSB
+over samples 1 to 5 (``signoff run`` of the whole configuration,
+schematic, attempt-2 settling sizes). With the settling sizes of note
+2.14 the same run gives 6 LSB, and code offsets of -0.13, 1.44, 2.19,
+-4.69 and -2.13 LSB, with an OTA offset sigma of 2.63 mV in
+``ota_offset``. Attempt 3 was the strong-inversion sizing of note 2.12,
+which brought the offset sigma to 0.55 mV but was not taken because the
+output common mode ran away in ``convert`` at tt, so its mismatch run
+was not completed. The row stays open at 6 LSB. Offset sampling of the
+OTA, or a cascoded tail that lets the strong-inversion mirrors keep the
+common-mode loop, is the next step and has not been tried.

@@ -256,7 +256,9 @@ the MDAC cell that wires them are not.
 =======
 
 Every figure below comes from the schematic netlists of the leaf cells
-with estimated wire loads, through ``signoff sim`` or ``signoff run``.
+with estimated wire loads. "Whole run" is one ``signoff run
+signoff/pincyc.toml`` at the sizes committed here, and "crossings" is
+``make crossings``, recorded in ``doc/crossings.txt``.
 
 .. list-table:: Runs for the findings
    :header-rows: 1
@@ -265,23 +267,52 @@ with estimated wire loads, through ``signoff sim`` or ``signoff run``.
      - run
      - result
    * - R1
-     - ``switch_ron`` at ss_cold (ss, 1.08 V, -40 C), 0.27 to 0.83 V
-     - worst top-plate gate 4.22 kohm scaled to the 16-unit set, against
-       5 kohm; the comparator multiplexer reaches 17.0 kohm
+     - ``switch_ron`` at ss_cold, 0.27 to 0.83 V (crossings)
+     - worst top-plate gate 4.42 kohm against 5 kohm; the comparator
+       multiplexer reaches 17.0 kohm
+   * - R2
+     - ``convert`` at ss_hot and at ff, 1.08 V, 125 C with bcs passives,
+       left-out plates held as in the schedule (crossings)
+     - every code within 1 LSB at both corners
    * - R3
-     - ``comparator`` at ss_cold, 1 mV overdrive
-     - 0.99 ns (high comparator) and 1.36 ns (low comparator) from the
+     - ``comparator`` at ss_cold, 1 mV overdrive (crossings)
+     - 0.95 ns (high comparator) and 1.17 ns (low comparator) from the
        strobe, against 40 ns
    * - R3
      - ``convert`` at tt, +/-125.0 mV with the strobe at 150 and 355 ns
-     - codes 384, 384, 640 and 640 against ideal 384 and 640; at ss_cold
-       the same inputs give 394, 395, 629 and 630, because the residue
-       then clips at the OTA swing (corners are open)
+       (whole run)
+     - codes 384, 384, 640 and 640 against ideal 384 and 640
+   * - R4
+     - ``ota_offset``, 30 samples at tt, and ``convert`` with five
+       mismatch samples at tt (whole run)
+     - offset sigma 2.63 mV against 0.6 mV; worst code 6 LSB against
+       4 LSB, with code offsets from -4.69 to +2.19 LSB (both open)
    * - R6
      - ``tests/test_correction.py``, a weighted sum of exactly 512.5
      - 513, with round half to even giving 512
-   * - R8
+   * - R8, R14
      - ``convert`` CPU time of its sixteen conversions, one ngspice thread
-       each, written to the bench log by every run
-     - 2715 s at tt and 2309 s at ss_cold, against 600 s per corner; the
-       budget is missed by four times and stays open
+       each (whole run, with other benches beside it)
+     - 744 s at tt, 724 s at ss_cold, 669 s at ss_hot, 819 s at
+       ff_cold and 788 to 899 s per mismatch sample, against 1,000 s
+   * - R9
+     - ``convert`` at every corner (whole run)
+     - output common mode within 19.3 mV of VCM (ss_hot), against 30 mV
+   * - R10, R19
+     - ``convert`` at every corner (whole run)
+     - least tail voltage 414 mV (ss_hot) against 100 mV; lowest
+       summing node 78.6 mV at ss_cold
+   * - R11
+     - ``mdac_settle`` and ``convert`` at every corner (whole run)
+     - first-cycle error 0.130 LSB worst (ss_hot) against 0.25 LSB;
+       power 64.5 uW at tt against the 80 uW budget; stretch
+       ota_current_ratio 0.586 to 0.620, missed against 0.55
+   * - R13
+     - ``ota_loop`` at every corner (whole run), and at the four
+       crossings
+     - pm_deg 64.2 and cm_pm_deg 49.1 worst (ff_cold), against 60 and
+       45; 63.3 and 51.2 worst at the crossings
+   * - R18
+     - ``ota_swing`` at every corner (whole run)
+     - 70 dB of gain from 0.205 to 0.878 V per side at ss_hot, the
+       narrowest corner, against 0.27 to 0.83 V

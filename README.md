@@ -65,33 +65,49 @@ OTA, the switches and the MDAC cell that wires them are not.
 
 ## 2. Results
 
-The figures below come from the schematic netlists of the leaf cells with
-estimated wire loads, run through `signoff sim` on the benches of
-`signoff/pincyc.toml` (bench name in the table). None comes from the model
-or from an extracted layout, since neither exists yet. Rows that are not
-met stand in `signoff/pending` with their reason.
+Every figure below comes from one whole run of `signoff run
+signoff/pincyc.toml` on the schematic netlists of the leaf cells, with
+estimated wire loads in `spice/mdac.spice`, at the sizes committed here.
+None comes from the model or from an extracted layout, since neither
+exists yet. The corner given is the worst of tt, ss_cold, ss_hot and
+ff_cold, or the only one where the row is set. Rows that are not met
+stand in `signoff/pending` with their reason.
 
-| row | limit | bench | corner | figure | state |
-|---|---|---|---|---|---|
-| codes_typical | 2 LSB | convert | tt | 1 LSB | met |
-| codes_corners | 4 LSB | convert | ss_cold | 57 LSB | open |
-| power | 300 uW | convert | tt | 36.7 uW | met |
-| ota_current_ratio (stretch) | 0.55 | convert | tt | 0.47 | met |
-| startup | 4 LSB | startup | every corner | 1 LSB | met |
-| settling_first_cycle | 0.25 LSB | mdac_settle | tt | 0.49 LSB | open |
-| ota_phase_margin | 60 deg | ota_loop | tt | 79.7 deg | met on the schematic |
-| ota_cm_phase_margin | 45 deg | ota_loop | tt | 76.9 deg | met on the schematic |
+| row | limit | bench | corner | figure | state | source |
+|---|---|---|---|---|---|---|
+| codes_typical | 2 LSB | convert | tt | 1 LSB | met | schematic |
+| codes_corners | 4 LSB | convert | every corner | 1 LSB | met | schematic |
+| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 4 | 6 LSB | open | schematic |
+| startup | 4 LSB | startup | every corner | 1 LSB | met | schematic |
+| power | 300 uW | convert | tt | 64.5 uW | met | schematic |
+| ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.620 | missed | schematic |
+| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.130 LSB | met | schematic |
+| ota_phase_margin | 60 deg | ota_loop | ff_cold | 64.2 deg | met | schematic |
+| ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 49.1 deg | met | schematic |
+| output_cm (own) | 30 mV | convert | ss_hot | 19.3 mV | met | schematic |
+| tail_headroom (own) | 100 mV | convert | ss_hot | 414 mV | met | schematic |
+| ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.205 V | met | schematic |
+| ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.878 V | met | schematic |
+| ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.63 mV | open | schematic |
 
-The sixteen codes at tt are these (bench `convert`, schematic, tt). Half
-of the inputs are decided with the strobe 150 ns after the rise of CLK,
-the other half with it at 355 ns.
+The rows of the model, the logic and the flow are not measured yet.
+The rows of `settling_first_cycle` and both phase margins are set on the
+extracted MDAC and OTA, which are not drawn yet, so their figures here
+hold for the schematic only. The crossing corners (fast and hot at
+1.08 V, and passives against transistors) are recorded in
+`doc/crossings.txt` by `make crossings`, with the leakage run of the
+converter at ss_hot and at fast and hot with 1.08 V.
+
+The sixteen codes at tt from the same run follow. Half of the inputs
+are decided with the strobe 150 ns after the rise of CLK, the other half
+with it at 355 ns.
 
 | input (V) | strobe (ns) | code | ideal |
 |---|---|---|---|
-| -0.4980 | 355 | 3 | 2 |
+| -0.4980 | 355 | 1 | 2 |
 | -0.4310 | 150 | 70 | 71 |
 | -0.3627 | 355 | 140 | 141 |
-| -0.2913 | 150 | 214 | 214 |
+| -0.2913 | 150 | 213 | 214 |
 | -0.2188 | 355 | 288 | 288 |
 | -0.1250 | 150 | 384 | 384 |
 | -0.1250 | 355 | 384 | 384 |
@@ -103,16 +119,20 @@ the other half with it at 355 ns.
 | +0.1994 | 355 | 717 | 716 |
 | +0.2756 | 150 | 795 | 794 |
 | +0.3542 | 355 | 875 | 875 |
-| +0.4980 | 150 | 1022 | 1022 |
+| +0.4980 | 150 | 1023 | 1022 |
 
-The convert bench took 2715 s of CPU for its sixteen conversions at tt
-and 2309 s at ss_cold, against a budget of 600 s per corner. The
-conversions run in parallel, one ngspice thread each.
+The convert bench prints its CPU time at every run. In the same run,
+with other benches beside it, its sixteen conversions took 744 s of CPU
+at tt, 724 s at ss_cold, 669 s at ss_hot and 819 s at ff_cold, and 788
+to 899 s for each of the five mismatch samples, against a budget of
+1,000 s per corner. The conversions run in parallel, one ngspice thread
+each.
 
 ## 3. Use
 
-The tools must be on the machine: ngspice, xschem, GNU make, Python 3
-with NumPy and pytest, and `signoff`, the project's sign-off command.
+The tools must be on the machine: ngspice, xschem, Magic with the
+SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy and pytest,
+and `signoff`, the project's sign-off command.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. A
 run that ends in `SIGNOFF OPEN` has rows still listed in
 `signoff/pending`, each with its reason.
@@ -128,6 +148,10 @@ Run the tests:
 
 `.ci/run` installs what it needs, builds the netlists, runs the tests
 and runs `signoff run` on every configuration in `signoff/`.
+
+The crossing corners run outside CI and rewrite `doc/crossings.txt`:
+
+    make crossings
 
 ## 4. Documents
 
