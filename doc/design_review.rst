@@ -182,8 +182,8 @@ are not built yet.
    * - R11
      - First-cycle settling missed 0.25 LSB while the converter used 37 uW.
      - serious
-     - Two-stage OTA with 0.73 pF Miller capacitors and 3.5 uA a unit in
-       the second stage.
+     - Two-stage OTA with 0.73 pF Miller capacitors and 6.1 uA a side in
+       each of the four second-stage units at tt.
      - Row ``settling_first_cycle`` (``mdac_settle``), with the stretch
        row ``ota_current_ratio`` printed by ``convert``.
    * - R12
