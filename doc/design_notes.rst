@@ -327,6 +327,13 @@ with one reset clock, 11.9 clocks in all. ``convert`` at tt then took
 958 s of CPU for its sixteen conversions with three other benches
 running beside it.
 
+With the sizes of note 2.14, one whole ``signoff run`` of the
+configuration (three benches side by side, two conversions each) gave
+744 s of CPU at tt, 724 s at ss_cold, 669 s at ss_hot and 819 s at
+ff_cold, and 788 to 899 s for each mismatch sample. The whole run took
+8,841 s of CPU and 33 minutes on 8 cores, with ``make crossings``
+running beside it for the first 18 minutes.
+
 2.12 OTA offset
 ---------------
 

@@ -23,19 +23,25 @@ def result(bench, corner, lines, code=0):
                 wall=1.0, cpu=1.0)
 
 
-def test_met_row_passes_and_keeps_figures():
-    lines = ["mdac_settle ss_hot: error_lsb=0.1295",
-             "row settling_first_cycle, met on the schematic: 0.1295 LSB (at most 0.25) at ss_hot"]
-    verdict, figures = run.verdicts(result("mdac_settle", "ss_hot", lines), ROWS)
-    assert verdict == "settling_first_cycle PASS"
-    assert figures == "error_lsb=0.1295"
-
-
-def test_missed_row_fails():
-    lines = ["mdac_settle ff_hot_low: error_lsb=0.31",
-             "row settling_first_cycle, missed on the schematic: 0.31 LSB (at most 0.25) at ff_hot_low"]
-    verdict, _ = run.verdicts(result("mdac_settle", "ff_hot_low", lines), ROWS)
-    assert verdict == "settling_first_cycle FAIL"
+@pytest.mark.parametrize("bench, corner, row_line, expected", [
+    ("mdac_settle", "ss_hot",
+     "row settling_first_cycle, met on the schematic: 0.1295 LSB (at most 0.25) at ss_hot",
+     "settling_first_cycle PASS"),
+    ("mdac_settle", "ff_hot_low",
+     "row settling_first_cycle, missed on the schematic: 0.31 LSB (at most 0.25) at ff_hot_low",
+     "settling_first_cycle FAIL"),
+    ("convert", "ss_bcs",
+     "row codes_typical, missed on the schematic: 3 LSB (at most 2) at ss_bcs",
+     "codes_typical n/a"),
+    ("convert", "ss_hot",
+     "row ota_current_ratio, missed on the schematic: 0.63 (at most 0.55) at ss_hot",
+     "ota_current_ratio missed on the schematic (stretch)"),
+])
+def test_one_row(bench, corner, row_line, expected):
+    lines = [f"{bench} {corner}: figure=1.5", row_line]
+    verdict, figures = run.verdicts(result(bench, corner, lines), ROWS)
+    assert verdict == expected
+    assert figures == "figure=1.5"
 
 
 def test_both_orders_of_a_pass_and_a_fail():
@@ -46,20 +52,6 @@ def test_both_orders_of_a_pass_and_a_fail():
         verdict, _ = run.verdicts(result("convert", "tt", lines), ROWS)
         assert "settling_first_cycle PASS" in verdict
         assert "codes_typical FAIL" in verdict
-
-
-def test_row_of_other_corners_is_not_judged():
-    lines = ["convert ss_bcs: code_error_lsb=3",
-             "row codes_typical, missed on the schematic: 3 LSB (at most 2) at ss_bcs"]
-    verdict, _ = run.verdicts(result("convert", "ss_bcs", lines), ROWS)
-    assert verdict == "codes_typical n/a"
-
-
-def test_stretch_row_is_marked():
-    lines = ["convert ss_hot: ota_current_ratio=0.63",
-             "row ota_current_ratio, missed on the schematic: 0.63 (at most 0.55) at ss_hot"]
-    verdict, _ = run.verdicts(result("convert", "ss_hot", lines), ROWS)
-    assert verdict == "ota_current_ratio missed on the schematic (stretch)"
 
 
 def test_missing_summary_is_a_crash():
