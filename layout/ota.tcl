@@ -268,9 +268,9 @@ foreach row $rows {
         lassign $item kind x name w l left gate right
         place $name $type $w $l $x $y
         set offset [expr {$l / 2.0 + 0.19}]
-        set strip_bottom [expr {$y - $w / 2.0 - 0.025}]
-        terminal sd_$index $left [expr {$x - $offset}] [expr {$strip_bottom + 0.2}]
-        terminal sd_$index $right [expr {$x + $offset}] [expr {$strip_bottom + 0.2}]
+        set strip_top [expr {min($y - $w / 2.0 + 0.175, $y + $w / 2.0 - 0.165)}]
+        terminal sd_$index $left [expr {$x - $offset}] $strip_top
+        terminal sd_$index $right [expr {$x + $offset}] $strip_top
         terminal gate_$index $gate $x [expr {$y + $w / 2.0 + 0.045}]
     }
     if {$type eq "pmos"} {
