@@ -42,7 +42,7 @@ bench: netlist
 test: netlist
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:
