@@ -8,25 +8,6 @@
 # and right diffusion. "tap" ties the row's well, and a name starting
 # with DUM is a dummy with every terminal on the well's net.
 set rows {
-    {second_nmos nmos VSS {
-        tap
-        {DUM1 9.4 2 VSS VSS VSS}
-        {MLP0 9.4 2 OUTP VBN SO0} {MLN0 9.4 2 OUTN VBN SO0}
-        {MLN1 9.4 2 OUTN VBN SO1} {MLP1 9.4 2 OUTP VBN SO1}
-        {MLP2 9.4 2 OUTP VBN SO2} {MLN2 9.4 2 OUTN VBN SO2}
-        {MLN3 9.4 2 OUTN VBN SO3} {MLP3 9.4 2 OUTP VBN SO3}
-        {DUM2 9.4 2 VSS VSS VSS}
-        tap
-        {MSO0 4 0.13 SO0 VDD VSS} {MSO1 4 0.13 SO1 BS0 VSS}
-        {MSO2 4 0.13 SO2 BS1 VSS} {MSO3 4 0.13 SO3 BS1 VSS}
-        tap
-        {MR1 1 0.5 RTP P1 VCM}    {MR2 1 0.5 RTN P1 VCM}
-        {MR5 1 0.5 RTP P2 OUTP}   {MR6 1 0.5 RTN P2 OUTN}
-        {MR3 0.3 0.13 RBP P1 VBN} {MR4 0.3 0.13 RBN P1 VBN}
-        {MR9 0.3 0.13 RBP P2 VCS} {MR10 0.3 0.13 RBN P2 VCS}
-        {X1N 0.74 0.13 BS0B BS0 VSS} {X2N 0.74 0.13 BS1B BS1 VSS}
-        tap
-    }}
     {first_nmos nmos VSS {
         tap
         {DUM3 4.2 2 VSS VSS VSS}
@@ -44,6 +25,14 @@ set rows {
         {DUM7 4 1 VSS VSS VSS}
         {MCNP 4 1 XP VBNC FP} {MCNN 4 1 XN VBNC FN}
         {DUM8 4 1 VSS VSS VSS}
+        tap
+    }}
+    {input_pair pmos TAIL {
+        tap
+        {DUM17 12 2 TAIL TAIL TAIL}
+        {M1A 12 2 FN INP TAIL} {M2A 12 2 FP INN TAIL}
+        {M2B 12 2 FP INN TAIL} {M1B 12 2 FN INP TAIL}
+        {DUM18 12 2 TAIL TAIL TAIL}
         tap
     }}
     {first_pmos pmos VDD {
@@ -83,12 +72,23 @@ set rows {
         {X1P 1.12 0.13 BS0B BS0 VDD} {X2P 1.12 0.13 BS1B BS1 VDD}
         tap
     }}
-    {input_pair pmos TAIL {
+    {second_nmos nmos VSS {
         tap
-        {DUM17 12 2 TAIL TAIL TAIL}
-        {M1A 12 2 FN INP TAIL} {M2A 12 2 FP INN TAIL}
-        {M2B 12 2 FP INN TAIL} {M1B 12 2 FN INP TAIL}
-        {DUM18 12 2 TAIL TAIL TAIL}
+        {DUM1 9.4 2 VSS VSS VSS}
+        {MLP0 9.4 2 OUTP VBN SO0} {MLN0 9.4 2 OUTN VBN SO0}
+        {MLN1 9.4 2 OUTN VBN SO1} {MLP1 9.4 2 OUTP VBN SO1}
+        {MLP2 9.4 2 OUTP VBN SO2} {MLN2 9.4 2 OUTN VBN SO2}
+        {MLN3 9.4 2 OUTN VBN SO3} {MLP3 9.4 2 OUTP VBN SO3}
+        {DUM2 9.4 2 VSS VSS VSS}
+        tap
+        {MSO0 4 0.13 SO0 VDD VSS} {MSO1 4 0.13 SO1 BS0 VSS}
+        {MSO2 4 0.13 SO2 BS1 VSS} {MSO3 4 0.13 SO3 BS1 VSS}
+        tap
+        {MR1 1 0.5 RTP P1 VCM}    {MR2 1 0.5 RTN P1 VCM}
+        {MR5 1 0.5 RTP P2 OUTP}   {MR6 1 0.5 RTN P2 OUTN}
+        {MR3 0.3 0.13 RBP P1 VBN} {MR4 0.3 0.13 RBN P1 VBN}
+        {MR9 0.3 0.13 RBP P2 VCS} {MR10 0.3 0.13 RBN P2 VCS}
+        {X1N 0.74 0.13 BS0B BS0 VSS} {X2N 0.74 0.13 BS1B BS1 VSS}
         tap
     }}
 }
