@@ -50,10 +50,6 @@ set rows {
         {MD3 4 2 VTOP VTOP VDD} {MUN3 4 2 UN VTOP VDD} {MUP3 4 2 UP VTOP VDD}
         {DUM12 4 2 VDD VDD VDD}
         tap
-        {DUM13 8 1 VDD VDD VDD}
-        {MCPP 8 1 XP VBPC UP} {MCPN 8 1 XN VBPC UN}
-        {DUM14 8 1 VDD VDD VDD}
-        tap
     }}
     {second_pmos pmos VDD {
         tap
@@ -63,6 +59,10 @@ set rows {
         {MOP2 12.4 0.5 OUTP XN SQ2} {MON2 12.4 0.5 OUTN XP SQ2}
         {MON3 12.4 0.5 OUTN XP SQ3} {MOP3 12.4 0.5 OUTP XN SQ3}
         {DUM16 12.4 0.5 VDD VDD VDD}
+        tap
+        {DUM13 8 1 VDD VDD VDD}
+        {MCPP 8 1 XP VBPC UP} {MCPN 8 1 XN VBPC UN}
+        {DUM14 8 1 VDD VDD VDD}
         tap
         {MSQ0 4 0.13 SQ0 VSS VDD}  {MSQ1 4 0.13 SQ1 BS0B VDD}
         {MSQ2 4 0.13 SQ2 BS1B VDD} {MSQ3 4 0.13 SQ3 BS1B VDD}
