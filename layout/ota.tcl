@@ -236,14 +236,11 @@ for {set index 0} {$index < $row_count} {incr index} {
         set track_y(gate_$index,[lindex $channel_nets(gate_$index) $i]) \
             [expr {$row_top + ($i + 1) * $track_pitch}]
     }
-    set row_low($index) [expr {$row_bottom - 0.3}]
-    set row_high($index) [expr {$row_top + 0.3}]
     set cursor [expr {$row_top + ($count + 1) * $track_pitch + $row_gap}]
 }
-set rows_top $cursor
 
 # ---------------- devices, taps and wells ----------------
-set terminals() {}
+array set terminals {}
 set index 0
 foreach row $rows {
     lassign $row row_name type well entries
@@ -265,6 +262,9 @@ foreach row $rows {
             terminal sd_$index $well $x [expr {$bottom + 0.3}]
             continue
         }
+        # The generator centres a device 0.095 um above its diffusion, with
+        # its diffusion strips l/2 + 0.19 um either side and the gate contact
+        # on top. Stubs stop at the strip top, which a 0.3 um device lowers.
         lassign $item kind x name w l left gate right
         place $name $type $w $l $x $y
         set offset [expr {$l / 2.0 + 0.19}]
@@ -330,13 +330,10 @@ foreach wire $wires {
 }
 set columns {}
 foreach net [lsort [array names net_channels]] {
-    if {[llength $net_channels($net)] < 2 && $net ni [lmap w $wires {lindex $w 0}]} {
-        continue
-    }
+    if {[llength $net_channels($net)] < 2} continue
     set xs {}
     set ys {}
     foreach channel [array names terminals] {
-        if {$channel eq ""} continue
         foreach stub $terminals($channel) {
             lassign $stub stub_net x
             if {$stub_net eq $net} {
@@ -376,7 +373,6 @@ foreach net [lsort [array names net_channels]] {
 
 # ---------------- channel tracks and stubs ----------------
 foreach channel [array names terminals] {
-    if {$channel eq ""} continue
     foreach net $channel_nets($channel) {
         set y $track_y($channel,$net)
         set xs {}
@@ -410,7 +406,6 @@ foreach wire $wires {
 
 # ---------------- vias over the finished metal ----------------
 foreach channel [array names terminals] {
-    if {$channel eq ""} continue
     foreach stub $terminals($channel) {
         lassign $stub net x y_from
         square via1 $x $track_y($channel,$net) $via_size
