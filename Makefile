@@ -48,7 +48,7 @@ bench: netlist build/python.stamp
 test: netlist build/python.stamp
 	python3 -m pytest -q tests
 
-signoff: netlist build/python.stamp
+signoff: netlist layout build/python.stamp
 	signoff run $(CONFIG)
 
 clean:

@@ -334,6 +334,15 @@ ff_cold, and 788 to 899 s for each mismatch sample. The whole run took
 8,841 s of CPU and 33 minutes on 8 cores, with ``make crossings``
 running beside it for the first 18 minutes.
 
+A profile of one conversion (``rusage all`` on the deck of the first
+input, by hand, with the extracted OTA and capacitor array) gave at
+ss_cold 62 s of CPU, 20,317 iterations over 5,074 time points with 903
+rejected, and 62 s of its 73 s analysis in device load; at ff_cold 71 s
+of CPU, 22,574 iterations over 5,568 time points with 1,077 rejected,
+and 74 s of 86 s in device load. Device evaluation still dominates at
+both corners, so fewer transistor-level gates in phase_gen, not looser
+tolerances, are what will keep the budget once it joins.
+
 2.12 OTA offset
 ---------------
 
@@ -423,3 +432,26 @@ output common mode ran away in ``convert`` at tt, so its mismatch run
 was not completed. The row stays open at 6 LSB. Offset sampling of the
 OTA, or a cascoded tail that lets the strong-inversion mirrors keep the
 common-mode loop, is the next step and has not been tried.
+
+3. Failures met while drawing
+=============================
+
+The figures of this section come from ``signoff run signoff/ota.toml``
+(DRC, LVS, extraction and ``ota_loop`` with the extracted OTA and
+capacitor array, the other cells of the bench still schematic).
+
+3.1 Metal1 spacing at the CMFB switches
+---------------------------------------
+
+The first drawing of the OTA (``layout/ota.tcl``) had 8 hits of M1.b in
+the kit's DRC deck, all at the 0.3 um wide CMFB switches. Their source
+and drain stubs were placed a fixed 0.2 um above the bottom of the
+diffusion strip, which on a 0.3 um device put them at the top edge of
+the strip, below the gate's Metal1, where the hits were. The stubs are
+now kept within the strip of every device, and the OTA and the
+capacitor array have no DRC error and match their schematics in LVS
+(79 devices and 41 nets in the OTA, shorted dummies dropped). The OTA covers 15,967 um2
+with 539 fF of extracted wiring, of which 39 to 42 fF sit on each
+second-stage gate (XP, XN). With the extracted OTA and capacitor array,
+pm_deg is 64.68 at tt, 63.37 at ss_cold, 64.77 at ss_hot and 64.06 at
+ff_cold, against 64.2 to 65.9 from the schematic.

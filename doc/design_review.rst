@@ -69,7 +69,9 @@ test or run that covers it. A run named here is a bench of
      - serious
      - ``signoff/mdac.toml`` of kind analog for the drawn MDAC, with its
        locked settling row.
-     - Comes with the layout (pending).
+     - ``signoff/ota.toml`` of kind analog for the drawn OTA, with DRC,
+       LVS, extraction and its locked phase-margin row. The MDAC cell
+       and ``signoff/mdac.toml`` are not built yet (pending).
    * - R6
      - The weighted sum lies on a quarter-LSB grid, so round half to
        even adds 0.25 LSB of DNL and disagrees with the adder at ties.
@@ -140,7 +142,8 @@ They are kept here with their state.
      - serious
      - Draw the MDAC as one cell placing and wiring its leaves, with DRC,
        LVS and extraction on it, and use that netlist in mdac_settle.
-     - Not built yet (pending, with the layout).
+     - Not built yet (pending): the OTA and the capacitor array are
+       drawn, the switches and the MDAC cell are not.
 
 3. Findings of the first-cut review
 ===================================
@@ -191,8 +194,8 @@ are not built yet.
      - serious
      - VCS and VCTRL are two ports of ``ota``, joined in
        ``spice/mdac.spice``.
-     - ``ota_loop`` breaks the loop between the two pins. LVS of the drawn
-       OTA is not built yet.
+     - ``ota_loop`` breaks the loop between the two pins, and LVS of the
+       drawn OTA in ``signoff/ota.toml`` matches with both pins apart.
    * - R13
      - The loop bench loaded the OTA with lumped capacitors.
      - serious
@@ -219,7 +222,10 @@ are not built yet.
      - serious
      - The converter benches will simulate the flat extraction of the
        whole drawn MDAC.
-     - Not built yet: only the capacitor array is drawn (pending).
+     - Not built yet (pending). The OTA and the capacitor array are
+       drawn, and every bench of ``signoff/pincyc.toml`` simulates their
+       extractions, while the switches and the wiring between the leaves
+       still use the schematic and the estimated wire loads.
    * - R17
      - Kit delay chains in phase_gen would spend the CPU budget.
      - serious
@@ -249,8 +255,9 @@ unchanged: the bench drives the strobe at both ends of its range and
 follows the shedding order, and phase_gen and the gating logic are not
 built yet. C3 is built: ``mdac_settle`` prints the amplify and hold
 errors of every set in its own bias state. C4 is open: the capacitor
-array is drawn (``layout/mdac_caps.tcl``), and the OTA, the switches and
-the MDAC cell that wires them are not.
+array (``layout/mdac_caps.tcl``) and the OTA (``layout/ota.tcl``) are
+drawn, clean in DRC and matched in LVS, and the switches and the MDAC
+cell that wires them are not.
 
 4. Runs
 =======

@@ -54,14 +54,17 @@ The converter is built as follows. Leaf blocks are xschem schematics in
 | `cells/dac_ctrl.sch` | leaf | decision register at the fall of CLK, DAC selects |
 | `spice/mdac.spice` | SPICE | OTA, capacitors and switches, CMFB pins joined |
 | `layout/mdac_caps.tcl` | Magic | capacitor array, common centroid with a dummy ring |
+| `layout/ota.tcl` | Magic | OTA in rows, input pair and mirrors interleaved with dummies, capacitor column |
 | `spice/pincyc_core.spice` | SPICE | the analog converter with its register |
 
 The sequencer, the phase generator and the adder in logic come in a
 later step. Until then the benches drive the phases from a schedule
 (`pincyc/phases.py`) through 100 ohm with 1 ns edges straight into the
 IP's own gates, and the code is formed in Python
-(`pincyc/correction.py`). Only the capacitor array is drawn so far; the
-OTA, the switches and the MDAC cell that wires them are not.
+(`pincyc/correction.py`). The OTA and the capacitor array are drawn,
+and every bench simulates their extracted netlists. The switches and the
+MDAC cell that wires the leaves together are not drawn yet, so their
+wiring is still the estimated loads in `spice/mdac.spice`.
 
 ## 2. Results
 
