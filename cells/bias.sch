@@ -134,7 +134,7 @@ C {lab_pin.sym} 1520 -370 0 0 {name=l312 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -400 0 0 {name=l313 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -400 0 0 {name=l314 sig_type=std_logic lab=VSS}
 T {rhigh 0.5u x 34u, about 100 kOhm: 0.3 V at 2.5 uA} 1560 -830 0 0 0.2 0.2 {}
-T {30u/2u at 2.5 uA: within 12% of the pair's density (24u/2u at 2.25 uA a side at tt)} 1560 -680 0 0 0.2 0.2 {}
+T {30u/2u at 2.5 uA: the pair runs 1.35 times this density at tt (24u/2u at 2.7 uA a side), about 10 mV more VSG} 1560 -680 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -400 0 0 {name=CD1 model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -430 0 0 {name=l93 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 1800 -370 0 0 {name=l94 sig_type=std_logic lab=VSS}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 200 30 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1400 -800 0 0 {name=R1 w=0.5e-6 l=15e-6 model=rhigh body=VSS spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1400 -830 0 0 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 -770 0 0 {name=l100 sig_type=std_logic lab=VR}
-T {16u/2u in 8u fingers, 2.5 uA: the OTA tail units (6.3u/2u, 1.1 uA at tt) mirror this} 360 -420 0 0 0.2 0.2 {}
+T {16u/2u in 8u fingers, 2.5 uA: the OTA tail units (7.6u/2u, 1.3 uA at tt) mirror this} 360 -420 0 0 0.2 0.2 {}
 T {6u/1u: density of the OTA output cascode} 360 -320 0 0 0.2 0.2 {}
 T {6u/2u: 2.5 uA; an OTA sink unit (4.2u/2u) carries 1.7 uA at this density} 660 -320 0 0 0.2 0.2 {}
 T {3u/1u: at the triode edge, so X3 follows the folding node} 660 -420 0 0 0.2 0.2 {}

@@ -33,7 +33,7 @@ C {lab_pin.sym} -240 -700 0 0 {name=l3 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} -160 -700 0 0 {name=l4 sig_type=std_logic lab=BS1B}
 T {Units: the first stage always runs all four, the second stage runs 0 always, 1 on BS0, 2 and 3 on BS1} 0 -1300 0 0 0.3 0.3 {}
 T {The first stage keeps its gm, so the Miller loop keeps its bandwidth while the load shrinks with the set} 0 -1270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MT0 l=2u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -1000 0 0 {name=MT0 l=2u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -970 0 0 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 -1030 0 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -1000 0 0 {name=l7 sig_type=std_logic lab=VBP}
@@ -73,22 +73,22 @@ C {lab_pin.sym} 20 -70 0 0 {name=l33 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} 20 -130 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 -100 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MOP0 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MOP0 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l37 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 -30 0 0 {name=l38 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} -20 0 0 0 {name=l39 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 20 0 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MON0 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MON0 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l41 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 70 0 0 {name=l42 sig_type=std_logic lab=SQ0}
 C {lab_pin.sym} -20 100 0 0 {name=l43 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 20 100 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MLP0 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MLP0 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l45 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 20 330 0 0 {name=l46 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} -20 300 0 0 {name=l47 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 300 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MLN0 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MLN0 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 20 430 0 0 {name=l50 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} -20 400 0 0 {name=l51 sig_type=std_logic lab=VBN}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l53 sig_type=std_logic lab=SO0}
 C {lab_pin.sym} 20 530 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 500 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=MT1 l=2u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -1000 0 0 {name=MT1 l=2u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -970 0 0 {name=l57 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 -1030 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -1000 0 0 {name=l59 sig_type=std_logic lab=VBP}
@@ -138,22 +138,22 @@ C {lab_pin.sym} 320 -70 0 0 {name=l85 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 320 -130 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -100 0 0 {name=l87 sig_type=std_logic lab=BS0B}
 C {lab_pin.sym} 320 -100 0 0 {name=l88 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MOP1 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MOP1 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l89 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 320 -30 0 0 {name=l90 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 280 0 0 0 {name=l91 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 320 0 0 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MON1 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=MON1 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 0 {name=l93 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 70 0 0 {name=l94 sig_type=std_logic lab=SQ1}
 C {lab_pin.sym} 280 100 0 0 {name=l95 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 320 100 0 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MLP1 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MLP1 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l97 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 320 330 0 0 {name=l98 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 280 300 0 0 {name=l99 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 300 0 0 {name=l100 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MLN1 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MLN1 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l101 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 320 430 0 0 {name=l102 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 280 400 0 0 {name=l103 sig_type=std_logic lab=VBN}
@@ -163,7 +163,7 @@ C {lab_pin.sym} 320 470 0 0 {name=l105 sig_type=std_logic lab=SO1}
 C {lab_pin.sym} 320 530 0 0 {name=l106 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 500 0 0 {name=l107 sig_type=std_logic lab=BS0}
 C {lab_pin.sym} 320 500 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=MT2 l=2u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -1000 0 0 {name=MT2 l=2u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -970 0 0 {name=l109 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 620 -1030 0 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -1000 0 0 {name=l111 sig_type=std_logic lab=VBP}
@@ -203,22 +203,22 @@ C {lab_pin.sym} 620 -70 0 0 {name=l137 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 620 -130 0 0 {name=l138 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -100 0 0 {name=l139 sig_type=std_logic lab=BS1B}
 C {lab_pin.sym} 620 -100 0 0 {name=l140 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MOP2 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MOP2 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l141 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 -30 0 0 {name=l142 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 580 0 0 0 {name=l143 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 620 0 0 0 {name=l144 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MON2 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MON2 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 130 0 0 {name=l145 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 620 70 0 0 {name=l146 sig_type=std_logic lab=SQ2}
 C {lab_pin.sym} 580 100 0 0 {name=l147 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 620 100 0 0 {name=l148 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLP2 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLP2 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l149 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 620 330 0 0 {name=l150 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 580 300 0 0 {name=l151 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 300 0 0 {name=l152 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLN2 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MLN2 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l153 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 620 430 0 0 {name=l154 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 580 400 0 0 {name=l155 sig_type=std_logic lab=VBN}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 620 470 0 0 {name=l157 sig_type=std_logic lab=SO2}
 C {lab_pin.sym} 620 530 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 500 0 0 {name=l159 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} 620 500 0 0 {name=l160 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MT3 l=2u w=6.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -1000 0 0 {name=MT3 l=2u w=7.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -970 0 0 {name=l161 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 920 -1030 0 0 {name=l162 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -1000 0 0 {name=l163 sig_type=std_logic lab=VBP}
@@ -268,22 +268,22 @@ C {lab_pin.sym} 920 -70 0 0 {name=l189 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 920 -130 0 0 {name=l190 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -100 0 0 {name=l191 sig_type=std_logic lab=BS1B}
 C {lab_pin.sym} 920 -100 0 0 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOP3 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MOP3 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 30 0 0 {name=l193 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 -30 0 0 {name=l194 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 880 0 0 0 {name=l195 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 920 0 0 0 {name=l196 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MON3 l=0.5u w=12.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MON3 l=0.5u w=15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 0 {name=l197 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 70 0 0 {name=l198 sig_type=std_logic lab=SQ3}
 C {lab_pin.sym} 880 100 0 0 {name=l199 sig_type=std_logic lab=XP}
 C {lab_pin.sym} 920 100 0 0 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLP3 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLP3 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l201 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 920 330 0 0 {name=l202 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 880 300 0 0 {name=l203 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 920 300 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MLN3 l=2u w=9.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MLN3 l=2u w=11.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l205 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 920 430 0 0 {name=l206 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 880 400 0 0 {name=l207 sig_type=std_logic lab=VBN}
@@ -293,14 +293,14 @@ C {lab_pin.sym} 920 470 0 0 {name=l209 sig_type=std_logic lab=SO3}
 C {lab_pin.sym} 920 530 0 0 {name=l210 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 500 0 0 {name=l211 sig_type=std_logic lab=BS1}
 C {lab_pin.sym} 920 500 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {6.3u/2u at the VBP density: 1.1 uA at tt, 4.5 uA for the pair; widened from 5.6u for first-cycle settling at ss_hot} 60 -1020 0 0 0.2 0.2 {}
-T {4u/2u: 1.1 uA at tt, mirrors MD} 60 -920 0 0 0.2 0.2 {}
+T {7.6u/2u: 1.3 uA at tt, 5.4 uA for the pair; widened from 5.6u for first-cycle settling at ss_hot with the extracted OTA} 60 -1020 0 0 0.2 0.2 {}
+T {4u/2u: 1.0 uA at tt, mirrors MD} 60 -920 0 0 0.2 0.2 {}
 T {MD carries the MC current, so VTOP sets the top sources from VCTRL} 60 -720 0 0 0.2 0.2 {}
-T {3u/2u, MC near the VBN density: 1.2 uA at tt with VCTRL 13 mV below VBN} 60 -520 0 0 0.2 0.2 {}
+T {3u/2u: 1.05 uA at tt, set by VCTRL} 60 -520 0 0 0.2 0.2 {}
 T {4.2u/2u at the VBN density: 1.7 uA at tt, a quarter of the pair's side current plus the cascode branch} 60 -420 0 0 0.2 0.2 {}
-T {4u/0.13u switches: 6 mV at the 12 uA of a unit at tt} 60 -120 0 0 0.2 0.2 {}
-T {12.4u/0.5u second stage, weak inversion for gm, so X sits one VSG below VDD at every corner} 60 -20 0 0 0.2 0.2 {}
-T {9.4u/2u: 6.1 uA at tt, second-stage load at the VBN density, widened with the tail to hold the phase margin} 60 280 0 0 0.2 0.2 {}
+T {4u/0.13u switches: 8 mV at the 16 uA of a unit at tt} 60 -120 0 0 0.2 0.2 {}
+T {15u/0.5u second stage, weak inversion for gm, so X sits one VSG below VDD at every corner} 60 -20 0 0 0.2 0.2 {}
+T {11.3u/2u: 7.8 uA at tt, second-stage load at the VBN density, widened with the tail to hold the phase margin} 60 280 0 0 0.2 0.2 {}
 T {Input pair in its own well, folded cascode} 1300 -1300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -1100 0 0 {name=M1 l=2u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1070 0 0 {name=l213 sig_type=std_logic lab=FN}

@@ -410,6 +410,19 @@ and ``ota_loop`` gives pm_deg 64.19 and cm_pm_deg 49.08 at ff_cold
 (63.63 and 47.34 before) and 65.87 and 57.6 at ss_hot (``signoff sim``
 at each corner, schematic).
 
+Once the OTA and the capacitor array were drawn and every bench of the
+configuration simulated their extractions, the whole run gave 0.2908 LSB
+at ss_hot again, and 0.0028 to 0.0162 LSB at the other corners. The
+extracted OTA adds 39 to 42 fF on each second-stage gate and 56 fF on
+each output, and the capacitor array 1.6 pF of wiring over its plates.
+Attempt 4 widens the tail units to 7.6u (5.4 uA for the pair at tt) and
+the second stage to 15u over 11.3u loads (7.8 uA a side and unit at
+tt), in the schematic and the layout alike. With the extracted OTA and
+capacitor array, ``mdac_settle`` gives 0.1045 LSB at ss_hot and 0.0079
+LSB at tt (``signoff sim`` at each corner), and ``signoff run
+signoff/ota.toml`` gives pm_deg 65.28 at tt, 63.78 at ss_cold, 65.10 at
+ss_hot and 64.81 at ff_cold.
+
 2.15 Codes under mismatch
 -------------------------
 
@@ -453,5 +466,6 @@ capacitor array have no DRC error and match their schematics in LVS
 (79 devices and 41 nets in the OTA, shorted dummies dropped). The OTA covers 15,967 um2
 with 539 fF of extracted wiring, of which 39 to 42 fF sit on each
 second-stage gate (XP, XN). With the extracted OTA and capacitor array,
-pm_deg is 64.68 at tt, 63.37 at ss_cold, 64.77 at ss_hot and 64.06 at
-ff_cold, against 64.2 to 65.9 from the schematic.
+pm_deg was 64.68 at tt, 63.37 at ss_cold, 64.77 at ss_hot and 64.06 at
+ff_cold with the sizes of attempt 3 of note 2.14, against 64.2 to 65.9
+from the schematic.

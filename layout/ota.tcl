@@ -37,10 +37,10 @@ set rows {
     }}
     {first_pmos pmos VDD {
         tap
-        {DUM9 6.3 2 VDD VDD VDD}
-        {MT0 6.3 2 TAIL VBP VDD} {MT1 6.3 2 TAIL VBP VDD}
-        {MT2 6.3 2 TAIL VBP VDD} {MT3 6.3 2 TAIL VBP VDD}
-        {DUM10 6.3 2 VDD VDD VDD}
+        {DUM9 7.6 2 VDD VDD VDD}
+        {MT0 7.6 2 TAIL VBP VDD} {MT1 7.6 2 TAIL VBP VDD}
+        {MT2 7.6 2 TAIL VBP VDD} {MT3 7.6 2 TAIL VBP VDD}
+        {DUM10 7.6 2 VDD VDD VDD}
         tap
         {DUM11 4 2 VDD VDD VDD}
         {MUP0 4 2 UP VTOP VDD} {MUN0 4 2 UN VTOP VDD} {MD0 4 2 VTOP VTOP VDD}
@@ -53,12 +53,12 @@ set rows {
     }}
     {second_pmos pmos VDD {
         tap
-        {DUM15 12.4 0.5 VDD VDD VDD}
-        {MOP0 12.4 0.5 OUTP XN SQ0} {MON0 12.4 0.5 OUTN XP SQ0}
-        {MON1 12.4 0.5 OUTN XP SQ1} {MOP1 12.4 0.5 OUTP XN SQ1}
-        {MOP2 12.4 0.5 OUTP XN SQ2} {MON2 12.4 0.5 OUTN XP SQ2}
-        {MON3 12.4 0.5 OUTN XP SQ3} {MOP3 12.4 0.5 OUTP XN SQ3}
-        {DUM16 12.4 0.5 VDD VDD VDD}
+        {DUM15 15 0.5 VDD VDD VDD}
+        {MOP0 15 0.5 OUTP XN SQ0} {MON0 15 0.5 OUTN XP SQ0}
+        {MON1 15 0.5 OUTN XP SQ1} {MOP1 15 0.5 OUTP XN SQ1}
+        {MOP2 15 0.5 OUTP XN SQ2} {MON2 15 0.5 OUTN XP SQ2}
+        {MON3 15 0.5 OUTN XP SQ3} {MOP3 15 0.5 OUTP XN SQ3}
+        {DUM16 15 0.5 VDD VDD VDD}
         tap
         {DUM13 8 1 VDD VDD VDD}
         {MCPP 8 1 XP VBPC UP} {MCPN 8 1 XN VBPC UN}
@@ -74,12 +74,12 @@ set rows {
     }}
     {second_nmos nmos VSS {
         tap
-        {DUM1 9.4 2 VSS VSS VSS}
-        {MLP0 9.4 2 OUTP VBN SO0} {MLN0 9.4 2 OUTN VBN SO0}
-        {MLN1 9.4 2 OUTN VBN SO1} {MLP1 9.4 2 OUTP VBN SO1}
-        {MLP2 9.4 2 OUTP VBN SO2} {MLN2 9.4 2 OUTN VBN SO2}
-        {MLN3 9.4 2 OUTN VBN SO3} {MLP3 9.4 2 OUTP VBN SO3}
-        {DUM2 9.4 2 VSS VSS VSS}
+        {DUM1 11.3 2 VSS VSS VSS}
+        {MLP0 11.3 2 OUTP VBN SO0} {MLN0 11.3 2 OUTN VBN SO0}
+        {MLN1 11.3 2 OUTN VBN SO1} {MLP1 11.3 2 OUTP VBN SO1}
+        {MLP2 11.3 2 OUTP VBN SO2} {MLN2 11.3 2 OUTN VBN SO2}
+        {MLN3 11.3 2 OUTN VBN SO3} {MLP3 11.3 2 OUTP VBN SO3}
+        {DUM2 11.3 2 VSS VSS VSS}
         tap
         {MSO0 4 0.13 SO0 VDD VSS} {MSO1 4 0.13 SO1 BS0 VSS}
         {MSO2 4 0.13 SO2 BS1 VSS} {MSO3 4 0.13 SO3 BS1 VSS}

@@ -35,7 +35,7 @@ def run_folder():
 
 # The kit's r3_cmc ladder resistors stop ngspice ("timestep too small") at a few
 # strobe edges; the same deck with a different step limit runs through.
-STEP_LIMITS = ("10n", "7n", "5n")
+STEP_LIMITS = ("10n", "7n", "5n", "4n")
 
 
 class StepError(SpiceError):
