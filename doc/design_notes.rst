@@ -446,6 +446,35 @@ was not completed. The row stays open at 6 LSB. Offset sampling of the
 OTA, or a cascoded tail that lets the strong-inversion mirrors keep the
 common-mode loop, is the next step and has not been tried.
 
+2.16 A mismatch sample stopped the simulator
+--------------------------------------------
+
+With the extracted OTA and capacitor array, conversion 16 of mismatch
+sample 4 stopped at 6.817 us with "timestep too small" at node vrefp
+under each of the step limits 10n, 7n and 5n, so ``convert`` failed and
+``codes_mismatch`` had no figure for that sample. By hand the same deck
+stopped at the same instant with 8n and 3n as well, and finished with
+4n (83 s of CPU). The ladder of step limits that the converter benches
+try in turn now ends with 4n. The cause at that instant was not found.
+
+2.17 Output common mode after the wider tail
+--------------------------------------------
+
+With the sizes of attempt 4 of note 2.14, the whole run gave an output
+common mode 33.37 mV from VCM at ss_hot against 30 mV (19.47 mV at the
+best corner). The wider tail leaves the top sources less current to
+carry (1.05 uA a unit at tt, where a 3u MC at VCTRL = VBN would draw
+about 1.2 uA by its width against the 4.2u sinks), so the switched-capacitor CMFB had to settle VCTRL below VBN, and
+the output common mode follows VCTRL - VBN. ``ota_offset``, whose servo
+holds VCTRL at VBN + VOCM - VCM, showed it at DC as -13 to -19 mV at
+every corner. MC is now 2.4u/2u (3u before), in the schematic and the
+layout, which moves that DC figure to -7.3 mV at ff_cold, -3.5 at tt,
+-0.7 at ss_cold and +3.7 at ss_hot (2.6u gave -3.2 to -11.3 mV).
+``convert`` at ss_hot then gives 22.87 mV, ``mdac_settle`` at ss_hot
+0.1245 LSB, and ``ota_loop`` pm_deg 64.82 and cm_pm_deg 51.48 at
+ff_cold (``signoff sim`` at each corner, extracted OTA and capacitor
+array).
+
 3. Failures met while drawing
 =============================
 

@@ -17,10 +17,10 @@ set rows {
         {MBN3 4.2 2 FN VBN VSS} {MBP3 4.2 2 FP VBN VSS}
         {DUM4 4.2 2 VSS VSS VSS}
         tap
-        {DUM5 3 2 VSS VSS VSS}
-        {MC0 3 2 VTOP VCTRL VSS} {MC1 3 2 VTOP VCTRL VSS}
-        {MC2 3 2 VTOP VCTRL VSS} {MC3 3 2 VTOP VCTRL VSS}
-        {DUM6 3 2 VSS VSS VSS}
+        {DUM5 2.4 2 VSS VSS VSS}
+        {MC0 2.4 2 VTOP VCTRL VSS} {MC1 2.4 2 VTOP VCTRL VSS}
+        {MC2 2.4 2 VTOP VCTRL VSS} {MC3 2.4 2 VTOP VCTRL VSS}
+        {DUM6 2.4 2 VSS VSS VSS}
         tap
         {DUM7 4 1 VSS VSS VSS}
         {MCNP 4 1 XP VBNC FP} {MCNN 4 1 XN VBNC FN}
