@@ -57,5 +57,5 @@ clean:
 # ---------------- crossings ----------------
 # crossing corners outside CI, recorded in doc/crossings.txt
 .PHONY: crossings
-crossings: netlist build/python.stamp
+crossings: netlist layout build/python.stamp
 	python3 crossings/run.py

@@ -327,12 +327,20 @@ with one reset clock, 11.9 clocks in all. ``convert`` at tt then took
 958 s of CPU for its sixteen conversions with three other benches
 running beside it.
 
-With the sizes of note 2.14, one whole ``signoff run`` of the
+With the sizes of attempt 3 of note 2.14, one whole ``signoff run`` of the
 configuration (three benches side by side, two conversions each) gave
 744 s of CPU at tt, 724 s at ss_cold, 669 s at ss_hot and 819 s at
 ff_cold, and 788 to 899 s for each mismatch sample. The whole run took
 8,841 s of CPU and 33 minutes on 8 cores, with ``make crossings``
 running beside it for the first 18 minutes.
+
+With the extracted OTA and capacitor array and the sizes of notes 2.14
+and 2.17, the whole run of ``.ci/run`` on 8 cores gave 1,067 s at tt,
+989 s at ss_cold, 953 s at ss_hot and 1,262 s at ff_cold, and 998 to
+1,214 s per mismatch sample, over the budget of 1,000 s. ``startup``
+took 142 to 172 s a corner. CI as a whole took 12,340 s of CPU and 34
+minutes, against 10,000 s, with ``make crossings`` running beside it
+for most of that time. Both budgets stand open.
 
 A profile of one conversion (``rusage all`` on the deck of the first
 input, by hand, with the extracted OTA and capacitor array) gave at
@@ -446,8 +454,8 @@ was not completed. The row stays open at 6 LSB. Offset sampling of the
 OTA, or a cascoded tail that lets the strong-inversion mirrors keep the
 common-mode loop, is the next step and has not been tried.
 
-2.16 A mismatch sample stopped the simulator
---------------------------------------------
+2.16 Mismatch samples stopped the simulator
+-------------------------------------------
 
 With the extracted OTA and capacitor array, conversion 16 of mismatch
 sample 4 stopped at 6.817 us with "timestep too small" at node vrefp
@@ -455,7 +463,14 @@ under each of the step limits 10n, 7n and 5n, so ``convert`` failed and
 ``codes_mismatch`` had no figure for that sample. By hand the same deck
 stopped at the same instant with 8n and 3n as well, and finished with
 4n (83 s of CPU). The ladder of step limits that the converter benches
-try in turn now ends with 4n. The cause at that instant was not found.
+try in turn now ends with 4n. In the next whole run (``.ci/run``, with
+the sizes of notes 2.14 and 2.17) conversion 16 of mismatch sample 2
+stopped at 0.9836 us, at the strobe of cycle 2, under every limit from
+10n down to 4n, and by hand also under 8n, 6n, 4.5n, 3n and 2n, and
+under maxord=2, gmin=1e-11, abstol=1e-11 and trtol=1. It ran through
+with the charge tolerance tightened to chgtol=1e-15 (94 s of CPU), so
+that is now the last attempt of the ladder. The cause at those instants
+was not found.
 
 2.17 Output common mode after the wider tail
 --------------------------------------------
@@ -474,6 +489,12 @@ layout, which moves that DC figure to -7.3 mV at ff_cold, -3.5 at tt,
 0.1245 LSB, and ``ota_loop`` pm_deg 64.82 and cm_pm_deg 51.48 at
 ff_cold (``signoff sim`` at each corner, extracted OTA and capacitor
 array).
+
+Mismatch moves the same balance. In the whole run of ``.ci/run`` three
+of the five mismatch samples at tt held the output common mode 66.7 to
+67.1 mV from VCM, against 7.3 mV in a fourth and 8.3 mV without
+mismatch. That sits outside the 30 mV budget, which the row
+``output_cm`` judges at the corners only, and stands open.
 
 3. Failures met while drawing
 =============================

@@ -262,10 +262,11 @@ cell that wires them are not.
 4. Runs
 =======
 
-Every figure below comes from the schematic netlists of the leaf cells
-with estimated wire loads. "Whole run" is one ``signoff run
-signoff/pincyc.toml`` at the sizes committed here, and "crossings" is
-``make crossings``, recorded in ``doc/crossings.txt``.
+"CI run" is the whole run of ``signoff run signoff/pincyc.toml`` in
+``.ci/run`` on a clean clone, which simulates the extracted OTA and
+capacitor array and the schematics of the other leaf cells with the
+estimated wire loads between them. "Crossings" is ``make crossings``,
+recorded in ``doc/crossings.txt`` on the same netlists.
 
 .. list-table:: Runs for the findings
    :header-rows: 1
@@ -280,46 +281,48 @@ signoff/pincyc.toml`` at the sizes committed here, and "crossings" is
    * - R2
      - ``convert`` at ss_hot and at ff, 1.08 V, 125 C with bcs passives,
        left-out plates held as in the schedule (crossings)
-     - every code within 1 LSB at both corners
-   * - R3
-     - ``comparator`` at ss_cold, 1 mV overdrive (crossings)
-     - 0.95 ns (high comparator) and 1.17 ns (low comparator) from the
-       strobe, against 40 ns
+     - every code within 1 LSB at both corners, output common mode and
+       tail headroom within their rows
    * - R3
      - ``convert`` at tt, +/-125.0 mV with the strobe at 150 and 355 ns
-       (whole run)
+       (CI run)
      - codes 384, 384, 640 and 640 against ideal 384 and 640
    * - R4
      - ``ota_offset``, 30 samples at tt, and ``convert`` with five
-       mismatch samples at tt (whole run)
-     - offset sigma 2.63 mV against 0.6 mV; worst code 6 LSB against
-       4 LSB, with code offsets from -4.69 to +2.19 LSB (both open)
+       mismatch samples at tt (CI run)
+     - offset sigma 2.15 mV against 0.6 mV; worst code 9 LSB against
+       4 LSB, with code offsets from -7.9 to +5.2 LSB, and sample 2
+       stopped the simulator (all open)
    * - R6
      - ``tests/test_correction.py``, a weighted sum of exactly 512.5
      - 513, with round half to even giving 512
    * - R8, R14
      - ``convert`` CPU time of its sixteen conversions, one ngspice thread
-       each (whole run, with other benches beside it)
-     - 744 s at tt, 724 s at ss_cold, 669 s at ss_hot, 819 s at
-       ff_cold and 788 to 899 s per mismatch sample, against 1,000 s
+       each (CI run)
+     - 1,067 s at tt, 989 s at ss_cold, 953 s at ss_hot, 1,262 s at
+       ff_cold and 998 to 1,214 s per mismatch sample, against 1,000 s;
+       CI 12,340 s against 10,000 s (both open)
    * - R9
-     - ``convert`` at every corner (whole run)
-     - output common mode within 19.3 mV of VCM (ss_hot), against 30 mV
+     - ``convert`` at every corner (CI run)
+     - output common mode within 22.9 mV of VCM (ss_hot), against 30 mV;
+       66.7 to 67.1 mV in three mismatch samples (open)
    * - R10, R19
-     - ``convert`` at every corner (whole run)
-     - least tail voltage 414 mV (ss_hot) against 100 mV; lowest
-       summing node 78.6 mV at ss_cold
+     - ``convert`` at every corner (CI run)
+     - least tail voltage 393 mV (ss_hot) against 100 mV; lowest
+       summing node 98.9 mV at ss_cold
    * - R11
-     - ``mdac_settle`` and ``convert`` at every corner (whole run)
-     - first-cycle error 0.130 LSB worst (ss_hot) against 0.25 LSB;
-       power 64.5 uW at tt against the 80 uW budget; stretch
-       ota_current_ratio 0.586 to 0.620, missed against 0.55
+     - ``mdac_settle`` and ``convert`` at every corner (CI run)
+     - first-cycle error 0.125 LSB worst (ss_hot) against 0.25 LSB;
+       power 71.4 uW at tt against the 80 uW budget; stretch
+       ota_current_ratio 0.559 to 0.593, missed against 0.55
+   * - R12
+     - ``signoff run signoff/ota.toml`` (CI)
+     - DRC clean, LVS match with VCS and VCTRL as two pins
    * - R13
-     - ``ota_loop`` at every corner (whole run), and at the four
-       crossings
-     - pm_deg 64.2 and cm_pm_deg 49.1 worst (ff_cold), against 60 and
-       45; 63.3 and 51.2 worst at the crossings
+     - ``ota_loop`` at every corner (CI run)
+     - pm_deg 63.7 (ss_cold) and cm_pm_deg 51.5 (ff_cold) worst,
+       against 60 and 45; 61.7 (ss_bcs) and 53.1 worst at the crossings
    * - R18
-     - ``ota_swing`` at every corner (whole run)
-     - 70 dB of gain from 0.205 to 0.878 V per side at ss_hot, the
+     - ``ota_swing`` at every corner (CI run)
+     - 70 dB of gain from 0.201 to 0.907 V per side at ss_hot, the
        narrowest corner, against 0.27 to 0.83 V

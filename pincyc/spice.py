@@ -34,25 +34,39 @@ def run_folder():
 
 
 # The kit's r3_cmc ladder resistors stop ngspice ("timestep too small") at a few
-# strobe edges; the same deck with a different step limit runs through.
+# strobe edges; the same deck with a different step limit runs through. One
+# mismatch sample stopped at a strobe edge under every step limit and ran
+# through only with a tighter charge tolerance, which is the last attempt.
 STEP_LIMITS = ("10n", "7n", "5n", "4n")
+LAST_OPTION = "chgtol=1e-15"
 
 
 class StepError(SpiceError):
     pass
 
 
+def with_option(text, option):
+    """The deck with one more .option line just above its .tran line."""
+    head, tran, tail = text.partition("\n.tran ")
+    if not tran:
+        raise SpiceError("the deck has no .tran line for the option")
+    return f"{head}\n.option {option}{tran}{tail}"
+
+
 def run_steps(write_deck, deck, log, outputs):
     """Run with each step limit in turn until one completes; the attempts are counted, not timed."""
-    for attempt, limit in enumerate(STEP_LIMITS, 1):
-        Path(deck).write_text(write_deck(limit))
+    attempts = [(limit, None) for limit in STEP_LIMITS] + [(STEP_LIMITS[-1], LAST_OPTION)]
+    for attempt, (limit, option) in enumerate(attempts, 1):
+        text = write_deck(limit)
+        Path(deck).write_text(with_option(text, option) if option else text)
         try:
             run(deck, log, outputs)
             return attempt
         except StepError:
             # ngspice's own words would void the run when signoff reads this output
-            print(f"{deck}: attempt {attempt} with a {limit} step limit did not finish", file=sys.stderr)
-    raise SpiceError(f"{deck}: no step limit of {STEP_LIMITS} let ngspice finish")
+            extra = f" and {option}" if option else ""
+            print(f"{deck}: attempt {attempt} with a {limit} step limit{extra} did not finish", file=sys.stderr)
+    raise SpiceError(f"{deck}: no step limit of {STEP_LIMITS}, nor {LAST_OPTION}, let ngspice finish")
 
 
 def run(deck, log, outputs):

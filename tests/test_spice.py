@@ -27,8 +27,22 @@ def test_second_limit_used_after_a_stop(tmp_path, monkeypatch):
 def test_every_limit_stopping_fails(tmp_path, monkeypatch):
     seen = fake_runs(monkeypatch, 99)
     with pytest.raises(spice.SpiceError):
-        spice.run_steps(lambda step: step, tmp_path / "a.sp", tmp_path / "a.log", [])
-    assert len(seen) == len(spice.STEP_LIMITS)
+        spice.run_steps(lambda step: f"x\n.tran 2n 1u 0 {step}", tmp_path / "a.sp", tmp_path / "a.log", [])
+    assert len(seen) == len(spice.STEP_LIMITS) + 1
+    assert all(".option" not in text for text in seen[:-1])
+
+
+def test_last_attempt_tightens_the_charge_tolerance(tmp_path, monkeypatch):
+    seen = fake_runs(monkeypatch, len(spice.STEP_LIMITS))
+    attempts = spice.run_steps(lambda step: f"title\nr1 a 0 1\n.tran 2n 1u 0 {step}\n.end",
+                               tmp_path / "a.sp", tmp_path / "a.log", [])
+    assert attempts == len(spice.STEP_LIMITS) + 1
+    assert seen[-1] == "title\nr1 a 0 1\n.option chgtol=1e-15\n.tran 2n 1u 0 4n\n.end"
+
+
+def test_option_needs_a_tran_line():
+    with pytest.raises(spice.SpiceError):
+        spice.with_option("title\n.op\n.end", "chgtol=1e-15")
 
 
 def test_other_errors_are_not_retried(tmp_path, monkeypatch):

@@ -68,38 +68,46 @@ wiring is still the estimated loads in `spice/mdac.spice`.
 
 ## 2. Results
 
-Every figure below comes from one whole run of `signoff run
-signoff/pincyc.toml` on the schematic netlists of the leaf cells, with
-estimated wire loads in `spice/mdac.spice`, at the sizes committed here.
-None comes from the model or from an extracted layout, since neither
-exists yet. The corner given is the worst of tt, ss_cold, ss_hot and
-ff_cold, or the only one where the row is set. Rows that are not met
+Every figure below comes from the whole run of `signoff run
+signoff/pincyc.toml` in `.ci/run` on a clean clone, at the sizes
+committed here. That configuration simulates the extracted OTA and
+capacitor array and the schematics of the other leaf cells, with the
+estimated wire loads of `spice/mdac.spice` between them, so the source
+column reads "OTA and array extracted". None comes from the model, which
+does not exist yet. The corner given is the worst of tt, ss_cold, ss_hot
+and ff_cold, or the only one where the row is set. Rows that are not met
 stand in `signoff/pending` with their reason.
 
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
-| codes_typical | 2 LSB | convert | tt | 1 LSB | met | schematic |
-| codes_corners | 4 LSB | convert | every corner | 1 LSB | met | schematic |
-| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 4 | 6 LSB | open | schematic |
-| startup | 4 LSB | startup | every corner | 1 LSB | met | schematic |
-| power | 300 uW | convert | tt | 64.5 uW | met | schematic |
-| ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.620 | missed | schematic |
-| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.130 LSB | met | schematic |
-| ota_phase_margin | 60 deg | ota_loop | ff_cold | 64.2 deg | met | schematic |
-| ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 49.1 deg | met | schematic |
-| output_cm (own) | 30 mV | convert | ss_hot | 19.3 mV | met | schematic |
-| tail_headroom (own) | 100 mV | convert | ss_hot | 414 mV | met | schematic |
-| ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.205 V | met | schematic |
-| ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.878 V | met | schematic |
-| ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.63 mV | open | schematic |
+| codes_typical | 2 LSB | convert | tt | 1 LSB | met | OTA and array extracted |
+| codes_corners | 4 LSB | convert | every corner | 1 LSB | met | OTA and array extracted |
+| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 4 | 9 LSB, sample 2 stopped | open | OTA and array extracted |
+| startup | 4 LSB | startup | every corner | 1 LSB | met | OTA and array extracted |
+| power | 300 uW | convert | tt | 71.4 uW | met | OTA and array extracted |
+| ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.593 | missed | OTA and array extracted |
+| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.125 LSB | met | OTA and array extracted |
+| ota_phase_margin | 60 deg | ota_loop | ss_cold | 63.7 deg | met | OTA and array extracted |
+| ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 51.5 deg | met | OTA and array extracted |
+| output_cm (own) | 30 mV | convert | ss_hot | 22.9 mV | met | OTA and array extracted |
+| tail_headroom (own) | 100 mV | convert | ss_hot | 393 mV | met | OTA and array extracted |
+| ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.201 V | met | OTA extracted |
+| ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.907 V | met | OTA extracted |
+| ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.15 mV | open | OTA extracted |
 
+In that run conversion 16 of mismatch sample 2 stopped the simulator
+under every step limit, so that sample gave no figure. It runs through
+with the last attempt now added to the benches (design notes 2.16).
 The rows of the model, the logic and the flow are not measured yet.
-The rows of `settling_first_cycle` and both phase margins are set on the
-extracted MDAC and OTA, which are not drawn yet, so their figures here
-hold for the schematic only. The crossing corners (fast and hot at
-1.08 V, and passives against transistors) are recorded in
-`doc/crossings.txt` by `make crossings`, with the leakage run of the
-converter at ss_hot and at fast and hot with 1.08 V.
+`settling_first_cycle` and both phase margins are set on the extracted
+MDAC and OTA. The drawn OTA is clean in DRC and matches its schematic
+in LVS in `signoff/ota.toml`, but its phase-margin row there stays open
+until the other cells of the loop bench are drawn. The switches and the
+MDAC cell are not drawn yet, so no figure comes from an extracted MDAC.
+The crossing corners (fast and hot at 1.08 V, and passives against
+transistors) are recorded in `doc/crossings.txt` by `make crossings`,
+with the leakage run of the converter at ss_hot and at fast and hot
+with 1.08 V.
 
 The sixteen codes at tt from the same run follow. Half of the inputs
 are decided with the strobe 150 ns after the rise of CLK, the other half
@@ -124,12 +132,12 @@ with it at 355 ns.
 | +0.3542 | 355 | 875 | 875 |
 | +0.4980 | 150 | 1023 | 1022 |
 
-The convert bench prints its CPU time at every run. In the same run,
-with other benches beside it, its sixteen conversions took 744 s of CPU
-at tt, 724 s at ss_cold, 669 s at ss_hot and 819 s at ff_cold, and 788
-to 899 s for each of the five mismatch samples, against a budget of
-1,000 s per corner. The conversions run in parallel, one ngspice thread
-each.
+The convert bench prints its CPU time at every run. In the same run its
+sixteen conversions took 1,067 s of CPU at tt, 989 s at ss_cold, 953 s
+at ss_hot and 1,262 s at ff_cold, and 998 to 1,214 s for each mismatch
+sample, against a budget of 1,000 s per corner. CI took 12,340 s of CPU
+in all against 10,000 s. Both budgets stand in `signoff/pending`. The
+conversions run in parallel, one ngspice thread each.
 
 ## 3. Use
 
