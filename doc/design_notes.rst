@@ -513,9 +513,12 @@ diffusion strip, which on a 0.3 um device put them at the top edge of
 the strip, below the gate's Metal1, where the hits were. The stubs are
 now kept within the strip of every device, and the OTA and the
 capacitor array have no DRC error and match their schematics in LVS
-(79 devices and 41 nets in the OTA, shorted dummies dropped). The OTA covers 15,967 um2
-with 539 fF of extracted wiring, of which 39 to 42 fF sit on each
-second-stage gate (XP, XN). With the extracted OTA and capacitor array,
-pm_deg was 64.68 at tt, 63.37 at ss_cold, 64.77 at ss_hot and 64.06 at
-ff_cold with the sizes of attempt 3 of note 2.14, against 64.2 to 65.9
-from the schematic.
+(79 devices and 41 nets in the OTA, shorted dummies dropped). With the
+sizes of attempt 3 of note 2.14 the OTA covered 15,967 um2, and pm_deg
+with the extracted OTA and capacitor array was 64.68 at tt, 63.37 at
+ss_cold, 64.77 at ss_hot and 64.06 at ff_cold, against 64.2 to 65.9
+from the schematic. With the final sizes (notes 2.14 and 2.17) the
+``.ci/run`` run of ``signoff/ota.toml`` gives 16,335 um2 and 560 fF of
+extracted wiring, of which 40 to 43 fF sit on each second-stage gate
+(XP, XN) and 58 to 59 fF on each output, and pm_deg 65.27 at tt, 63.68
+at ss_cold, 65.09 at ss_hot and 64.82 at ff_cold.
