@@ -335,12 +335,11 @@ ff_cold, and 788 to 899 s for each mismatch sample. The whole run took
 running beside it for the first 18 minutes.
 
 With the extracted OTA and capacitor array and the sizes of notes 2.14
-and 2.17, the whole run of ``.ci/run`` on 8 cores gave 1,067 s at tt,
-989 s at ss_cold, 953 s at ss_hot and 1,262 s at ff_cold, and 998 to
-1,214 s per mismatch sample, over the budget of 1,000 s. ``startup``
-took 142 to 172 s a corner. CI as a whole took 12,340 s of CPU and 34
-minutes, against 10,000 s, with ``make crossings`` running beside it
-for most of that time. Both budgets stand open.
+and 2.17, the whole run of ``.ci/run`` on 8 cores gave 1,009 s at tt,
+949 s at ss_cold, 917 s at ss_hot and 1,198 s at ff_cold, and 1,051 to
+1,147 s per mismatch sample, over the budget of 1,000 s. ``startup``
+took 144 to 169 s a corner. CI as a whole took 12,123 s of CPU and 29
+minutes, against 10,000 s. Both budgets stand open.
 
 A profile of one conversion (``rusage all`` on the deck of the first
 input, by hand, with the extracted OTA and capacitor array) gave at
@@ -469,7 +468,9 @@ stopped at 0.9836 us, at the strobe of cycle 2, under every limit from
 10n down to 4n, and by hand also under 8n, 6n, 4.5n, 3n and 2n, and
 under maxord=2, gmin=1e-11, abstol=1e-11 and trtol=1. It ran through
 with the charge tolerance tightened to chgtol=1e-15 (94 s of CPU), so
-that is now the last attempt of the ladder. The cause at those instants
+that is now the last attempt of the ladder. In the following
+``.ci/run`` that conversion ran through on it, and sample 2 gave every
+code within 1 LSB. The cause at those instants
 was not found.
 
 2.17 Output common mode after the wider tail

@@ -291,17 +291,16 @@ recorded in ``doc/crossings.txt`` on the same netlists.
      - ``ota_offset``, 30 samples at tt, and ``convert`` with five
        mismatch samples at tt (CI run)
      - offset sigma 2.15 mV against 0.6 mV; worst code 9 LSB against
-       4 LSB, with code offsets from -7.9 to +5.2 LSB, and sample 2
-       stopped the simulator (all open)
+       4 LSB, with code offsets from -7.9 to +5.2 LSB (both open)
    * - R6
      - ``tests/test_correction.py``, a weighted sum of exactly 512.5
      - 513, with round half to even giving 512
    * - R8, R14
      - ``convert`` CPU time of its sixteen conversions, one ngspice thread
        each (CI run)
-     - 1,067 s at tt, 989 s at ss_cold, 953 s at ss_hot, 1,262 s at
-       ff_cold and 998 to 1,214 s per mismatch sample, against 1,000 s;
-       CI 12,340 s against 10,000 s (both open)
+     - 1,009 s at tt, 949 s at ss_cold, 917 s at ss_hot, 1,198 s at
+       ff_cold and 1,051 to 1,147 s per mismatch sample, against 1,000 s;
+       CI 12,123 s against 10,000 s (both open)
    * - R9
      - ``convert`` at every corner (CI run)
      - output common mode within 22.9 mV of VCM (ss_hot), against 30 mV;

@@ -82,7 +82,7 @@ stand in `signoff/pending` with their reason.
 |---|---|---|---|---|---|---|
 | codes_typical | 2 LSB | convert | tt | 1 LSB | met | OTA and array extracted |
 | codes_corners | 4 LSB | convert | every corner | 1 LSB | met | OTA and array extracted |
-| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 4 | 9 LSB, sample 2 stopped | open | OTA and array extracted |
+| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 4 | 9 LSB | open | OTA and array extracted |
 | startup | 4 LSB | startup | every corner | 1 LSB | met | OTA and array extracted |
 | power | 300 uW | convert | tt | 71.4 uW | met | OTA and array extracted |
 | ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.593 | missed | OTA and array extracted |
@@ -95,9 +95,9 @@ stand in `signoff/pending` with their reason.
 | ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.907 V | met | OTA extracted |
 | ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.15 mV | open | OTA extracted |
 
-In that run conversion 16 of mismatch sample 2 stopped the simulator
-under every step limit, so that sample gave no figure. It runs through
-with the last attempt now added to the benches (design notes 2.16).
+In that run conversion 16 of mismatch sample 2 ran through only with
+the last attempt of the simulator ladder, a tighter charge tolerance
+(design notes 2.16).
 The rows of the model, the logic and the flow are not measured yet.
 `settling_first_cycle` and both phase margins are set on the extracted
 MDAC and OTA. The drawn OTA is clean in DRC and matches its schematic
@@ -133,10 +133,10 @@ with it at 355 ns.
 | +0.4980 | 150 | 1023 | 1022 |
 
 The convert bench prints its CPU time at every run. In the same run its
-sixteen conversions took 1,067 s of CPU at tt, 989 s at ss_cold, 953 s
-at ss_hot and 1,262 s at ff_cold, and 998 to 1,214 s for each mismatch
-sample, against a budget of 1,000 s per corner. CI took 12,340 s of CPU
-in all against 10,000 s. Both budgets stand in `signoff/pending`. The
+sixteen conversions took 1,009 s of CPU at tt, 949 s at ss_cold, 917 s
+at ss_hot and 1,198 s at ff_cold, and 1,051 to 1,147 s for each mismatch
+sample, against a budget of 1,000 s per corner. CI took 12,123 s of CPU
+and 29 minutes on 8 cores, against 10,000 s. Both budgets stand in `signoff/pending`. The
 conversions run in parallel, one ngspice thread each.
 
 ## 3. Use
