@@ -8,7 +8,7 @@ XSCHEM_RUN := xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; s
 CONFIG     := signoff/pincyc.toml
 CORNER     ?= tt
 
-LAYOUTS    := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(wildcard layout/*.tcl)))))
+LAYOUTS    := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(filter-out layout/rows.tcl,$(wildcard layout/*.tcl))))))
 MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: netlist layout convert bench test signoff clean
@@ -28,6 +28,15 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC_RUN) $< >build/layout/$*.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/ota.gds build/layout/mdac_switches.gds: layout/rows.tcl
+
+# the MDAC places the drawn leaves as they are in build/layout
+build/layout/mdac.gds: build/layout/ota.gds build/layout/mdac_caps.gds build/layout/mdac_switches.gds
+
+# picture of the drawn MDAC for the docs, with the kit's layer colours
+doc/mdac_layout.png: build/layout/mdac.gds layout/png.py
+	$$PYTHON_EXE layout/png.py $< $@
 
 # xschem wants its own folder under HOME, which CI starts without
 build/netlist/%.spice: cells/%.sch

@@ -53,7 +53,7 @@ C {lab_pin.sym} 20 -670 0 0 {name=l17 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -730 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -700 0 0 {name=l19 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -700 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MC0 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MC0 l=2u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 0 {name=l21 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 20 -470 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -500 0 0 {name=l23 sig_type=std_logic lab=VCTRL}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 320 -670 0 0 {name=l69 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -730 0 0 {name=l70 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -700 0 0 {name=l71 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -700 0 0 {name=l72 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MC1 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -500 0 0 {name=MC1 l=2u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -530 0 0 {name=l73 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 320 -470 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 -500 0 0 {name=l75 sig_type=std_logic lab=VCTRL}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 620 -670 0 0 {name=l121 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -730 0 0 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -700 0 0 {name=l123 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -700 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MC2 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -500 0 0 {name=MC2 l=2u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 0 {name=l125 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 620 -470 0 0 {name=l126 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 -500 0 0 {name=l127 sig_type=std_logic lab=VCTRL}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 920 -670 0 0 {name=l173 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -730 0 0 {name=l174 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -700 0 0 {name=l175 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -700 0 0 {name=l176 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC3 l=2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -500 0 0 {name=MC3 l=2u w=2.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -530 0 0 {name=l177 sig_type=std_logic lab=VTOP}
 C {lab_pin.sym} 920 -470 0 0 {name=l178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 -500 0 0 {name=l179 sig_type=std_logic lab=VCTRL}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 920 500 0 0 {name=l212 sig_type=std_logic lab=VSS}
 T {7.6u/2u: 1.3 uA at tt, 5.4 uA for the pair; widened from 5.6u for first-cycle settling at ss_hot with the extracted OTA} 60 -1020 0 0 0.2 0.2 {}
 T {4u/2u: 1.0 uA at tt, mirrors MD} 60 -920 0 0 0.2 0.2 {}
 T {MD carries the MC current, so VTOP sets the top sources from VCTRL} 60 -720 0 0 0.2 0.2 {}
-T {2.4u/2u: 1.05 uA at tt with VCTRL near VBN, so the static output common mode stays within 8 mV of VCM} 60 -520 0 0 0.2 0.2 {}
+T {2.6u/2u: sets the static output common mode near VCM, centring the extracted MDAC's phase-to-phase spread between ss_hot and ff_cold} 60 -520 0 0 0.2 0.2 {}
 T {4.2u/2u at the VBN density: 1.7 uA at tt, a quarter of the pair's side current plus the cascode branch} 60 -420 0 0 0.2 0.2 {}
 T {4u/0.13u switches: 8 mV at the 16 uA of a unit at tt} 60 -120 0 0 0.2 0.2 {}
 T {15u/0.5u second stage, weak inversion for gm, so X sits one VSG below VDD at every corner} 60 -20 0 0 0.2 0.2 {}

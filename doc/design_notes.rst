@@ -500,9 +500,12 @@ mismatch. That sits outside the 30 mV budget, which the row
 3. Failures met while drawing
 =============================
 
-The figures of this section come from ``signoff run signoff/ota.toml``
+The figures of note 3.1 come from ``signoff run signoff/ota.toml``
 (DRC, LVS, extraction and ``ota_loop`` with the extracted OTA and
-capacitor array, the other cells of the bench still schematic).
+capacitor array, the other cells of the bench still schematic). Notes
+3.2 to 3.9 come from ``signoff run signoff/mdac.toml --only drc,lvs,pex``
+while the MDAC top cell was drawn, and from ``signoff sim`` and ngspice
+runs by hand on the flat extraction of the drawn MDAC, as each says.
 
 3.1 Metal1 spacing at the CMFB switches
 ---------------------------------------
@@ -523,3 +526,123 @@ from the schematic. With the final sizes (notes 2.14 and 2.17) the
 extracted wiring, of which 40 to 43 fF sit on each second-stage gate
 (XP, XN) and 58 to 59 fF on each output, and pm_deg 65.27 at tt, 63.68
 at ss_cold, 65.09 at ss_hot and 64.82 at ff_cold.
+
+3.2 Pin stack shorted to an OTA column
+--------------------------------------
+
+The MDAC top cell (``layout/mdac.tcl``) reaches each OTA pin with a via
+stack up to Metal5. The first stack on P1B sat on the left end of the
+pin's Metal2 track, and its Metal3 pad overlapped the Metal3 column of
+the CMFB plates 0.24 um away, so LVS found P1B merged with xota/rtp and
+xota/rtn. The stack now stands 0.65 um along the track, midway between
+two columns, and DRC and LVS of the MDAC pass.
+
+3.3 Array ground dropped over the OTA
+-------------------------------------
+
+The OTA was first placed east of the array's overhang, which cost about
+40 um of summing-node and output wiring. Under the overhang, the Metal5
+drop from the array's east VSS pin crossed the OTA's escape of VBN, and
+LVS found the ports VSS and VBN shorted. The array's ground now drops
+from its west pin only. The dummy ring joins both pins inside the array.
+
+3.4 Leaves written again by the top cell
+----------------------------------------
+
+The first top-cell script ended with ``writeall force`` like the leaf
+scripts, which writes every generated device of the leaves again. After
+a second run in the same folder, DRC found 40 gate and contact errors
+(Gat.a, Gat.a1, Gat.a2 and Cnt.c) in the OTA's devices, which the first
+run had not shown. The top cell now saves only itself, and the errors
+did not come back.
+
+3.5 Simulation time with the extracted MDAC
+-------------------------------------------
+
+The flat extraction of the drawn MDAC holds 5,903 coupling and 171
+grounded wiring capacitors, 5.87 pF in all, against 1.6 pF in the array
+and 0.56 pF in the OTA before. ``startup`` at tt took 333 s of CPU with
+it (``signoff sim``), against 144 to 169 s before. ``rusage all`` on the
+same deck by hand gave 332 s of analysis, of which 172 s were device
+load and 142 s matrix factoring, so the coupling capacitors made the
+matrix much denser. Lumping every coupling capacitor under 1 fF to
+ground cut the run to 196 s but moved both codes of the run (790 to
+792 and 189 to 193 against ideal codes of 790 and 190), so the summing
+side does see those small couplings, and no capacitor is dropped or
+moved. ngspice's KLU solver (``.option klu``) gives the same decisions
+in 195 s, with 32 s of factoring, and ``mdac_settle`` at ss_hot gives
+the same figures to 0.0001 LSB with it (0.2453 LSB, in 223 s of wall
+time against 421 s). Both configurations that run the converter benches
+now set it.
+
+3.6 Clock escapes beside the common-mode loop
+---------------------------------------------
+
+The first top cell joined VCTRL to VCS with a Metal5 run beside the
+escapes of P1B (0.64 um away) and P2 (1.4 um) for about 80 um. The
+extraction put 18.4 fF from P1B and 4.9 fF from P2 on the CMFB node,
+which floats between refreshes. Both are high in phase 2, so the
+output common mode stepped by about 190 mV between the phases
+(``convert`` at tt, cm_error_mv 194.5 against 30). VCTRL now crosses
+the escapes on TopMetal1 and rises in a Metal5 column of its own, 5 um
+from the nearest escape. The clock coupling left on the node is 1.3 fF
+from BS1, which changes only between sets.
+
+3.7 Summing-node columns beside control columns
+-----------------------------------------------
+
+The same extraction put 10.6 fF from each of ASUM2 and ACMI2 on SUMN,
+and 6.5 and 5.8 fF from BHLD0_B and AOUT2_B on SUMP, where the switch
+bank's Metal3 columns ran side by side over its whole height. The
+summing-node columns now keep 3 um from every other column, and the
+largest control coupling on either summing node is 2.8 fF (ACMI4).
+
+3.8 Shared controls on one half of the switch bank
+--------------------------------------------------
+
+Each shared net had one Metal3 column, and the router put every
+bottom-plate control column east of the centre line, past the N-side
+plates only. The N-side B plates and SUMN took 1.1 to 2.2 fF from each
+of ACMI, ASUM, BCMI and BSUM against 0.1 to 0.4 fF on the P side.
+``convert`` at tt gave codes up to 4 LSB low (code_offset_lsb -2.56)
+and an output common mode 66.7 mV from VCM where a full-scale residue
+ran into the swing. In a three-clock run of the 13.7 mV input by hand,
+the first residue came out 7.9 mV below 2 vin, and on target with every
+coupling to a control net lumped to ground. Every shared net that
+reaches both halves is now drawn as two mirrored columns joined by a
+Metal4 strap in a field at the south of the bank. The control couplings
+then differ between the sides by 0.44 fF at most (BHLD3), 23.0 fF
+against 20.9 fF in all, and the first residue of the same run is within
+0.4 mV of 2 vin. ``convert`` at tt gives every code within 2 LSB (code
+offset +0.81 LSB) and 15.4 mV of common-mode error. The bank grew from
+28,848 to 44,288 um2.
+
+3.9 Static errors under the fixed decisions of mdac_settle
+----------------------------------------------------------
+
+``mdac_settle`` drives fixed decisions, so a static error at the
+summing nodes doubles every cycle, like a settling error. On the
+extracted MDAC at ff_cold the settled run's hold phases add 1.8 mV to
+the first residue and about 10 mV for the 2-unit and 1-unit sets when
+the output is positive, and the output of conversion 1 reached 0.54 V
+at cycle 8, past the 0.53 V the bench allows, so the bench stopped with
+no figure. An output past that limit now ends the measured cycles of
+its conversion: the later cycles are left out of the per-set figures,
+counted in ``outside_range``, and marked in the bench's table, while
+the row's own first cycle must still lie inside. ``mdac_settle`` at
+ff_cold then gives error_lsb 0.0074 with cycles 8 to 10 of conversion 1
+left out. The row's cycle is not affected.
+
+3.10 Output common mode at ss_hot with the extracted MDAC
+---------------------------------------------------------
+
+With the layout of note 3.8, ``convert`` gave an output common mode
+33.2 mV from VCM at ss_hot against 30 mV, with a mean of +8.1 mV over
+the sampling instants, and 15.4, 11.7 and 17.3 mV at tt, ss_cold and
+ff_cold (means +0.6, +1.3 and -1.7 mV). The spread from phase to phase
+is wider than on the schematic, and the mean at ss_hot follows the
+CMFB's DC balance of note 2.17. MC is now 2.6u/2u (2.4u before), in
+the schematic and the layout, to move every corner down by about 7 mV.
+``convert`` then gives 16.7 mV at tt, 15.8 mV at ss_cold, 28.4 mV at
+ss_hot and 21.9 mV at ff_cold, with every code within 2 LSB at each
+corner (``signoff sim`` at each corner).

@@ -69,9 +69,10 @@ test or run that covers it. A run named here is a bench of
      - serious
      - ``signoff/mdac.toml`` of kind analog for the drawn MDAC, with its
        locked settling row.
-     - ``signoff/ota.toml`` of kind analog for the drawn OTA, with DRC,
-       LVS, extraction and its locked phase-margin row. The MDAC cell
-       and ``signoff/mdac.toml`` are not built yet (pending).
+     - ``signoff/mdac.toml`` and ``signoff/ota.toml`` of kind analog, with
+       DRC, LVS and extraction of the drawn MDAC and OTA and their locked
+       rows. Both rows wait for the cells of their benches that are not
+       drawn yet (pending).
    * - R6
      - The weighted sum lies on a quarter-LSB grid, so round half to
        even adds 0.25 LSB of DNL and disagrees with the adder at ties.
@@ -142,8 +143,10 @@ They are kept here with their state.
      - serious
      - Draw the MDAC as one cell placing and wiring its leaves, with DRC,
        LVS and extraction on it, and use that netlist in mdac_settle.
-     - Not built yet (pending): the OTA and the capacitor array are
-       drawn, the switches and the MDAC cell are not.
+     - ``layout/mdac.tcl`` places the drawn OTA, switch bank and
+       capacitor array and wires them. DRC, LVS and extraction of that
+       cell run in ``signoff/mdac.toml``, and ``mdac_settle`` simulates
+       its flat extraction.
 
 3. Findings of the first-cut review
 ===================================
@@ -222,10 +225,13 @@ are not built yet.
      - serious
      - The converter benches will simulate the flat extraction of the
        whole drawn MDAC.
-     - Not built yet (pending). The OTA and the capacitor array are
-       drawn, and every bench of ``signoff/pincyc.toml`` simulates their
-       extractions, while the switches and the wiring between the leaves
-       still use the schematic and the estimated wire loads.
+     - ``convert``, ``startup`` and ``mdac_settle`` list the cell
+       ``mdac``, whose layout key makes them read its flat extraction
+       (``spice/pincyc_core.spice`` and the settling deck no longer
+       include ``spice/mdac.spice``). ``ota_loop`` reads the separate
+       extractions of the OTA, the switch bank and the array. The
+       estimated wire loads have left ``spice/mdac.spice`` and the switch
+       schematic.
    * - R17
      - Kit delay chains in phase_gen would spend the CPU budget.
      - serious
@@ -254,10 +260,10 @@ The cases of the second review now stand as follows. C1 and C2 are
 unchanged: the bench drives the strobe at both ends of its range and
 follows the shedding order, and phase_gen and the gating logic are not
 built yet. C3 is built: ``mdac_settle`` prints the amplify and hold
-errors of every set in its own bias state. C4 is open: the capacitor
-array (``layout/mdac_caps.tcl``) and the OTA (``layout/ota.tcl``) are
-drawn, clean in DRC and matched in LVS, and the switches and the MDAC
-cell that wires them are not.
+errors of every set in its own bias state. C4 is built: the MDAC is
+drawn as one cell (``layout/mdac.tcl``) that places the OTA, the switch
+bank and the capacitor array and wires them, and it is clean in DRC and
+matched in LVS.
 
 4. Runs
 =======

@@ -17,10 +17,10 @@ set rows {
         {MBN3 4.2 2 FN VBN VSS} {MBP3 4.2 2 FP VBN VSS}
         {DUM4 4.2 2 VSS VSS VSS}
         tap
-        {DUM5 2.4 2 VSS VSS VSS}
-        {MC0 2.4 2 VTOP VCTRL VSS} {MC1 2.4 2 VTOP VCTRL VSS}
-        {MC2 2.4 2 VTOP VCTRL VSS} {MC3 2.4 2 VTOP VCTRL VSS}
-        {DUM6 2.4 2 VSS VSS VSS}
+        {DUM5 2.6 2 VSS VSS VSS}
+        {MC0 2.6 2 VTOP VCTRL VSS} {MC1 2.6 2 VTOP VCTRL VSS}
+        {MC2 2.6 2 VTOP VCTRL VSS} {MC3 2.6 2 VTOP VCTRL VSS}
+        {DUM6 2.6 2 VSS VSS VSS}
         tap
         {DUM7 4 1 VSS VSS VSS}
         {MCNP 4 1 XP VBNC FP} {MCNN 4 1 XN VBNC FN}
@@ -125,41 +125,7 @@ set cap_gap       4.0
 set cap_margin    8.0
 
 # ---------------- helpers ----------------
-proc snap_grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc um {value} {
-    return [format "%.3fum" [snap_grid $value]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
-        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# one generated device per size, then copies of it with their own names
-proc place {name type w l x y} {
-    global prototype
-    set key $type/$w/$l
-    if {![info exists prototype($key)]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$type prototype_$name w $w l $l nf 1 \
-            botc 0 viasrc 0 viadrn 0 viagate 0
-        set prototype($key) [instance list celldef prototype_$name]
-        select cell prototype_$name
-        delete
-    }
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $prototype($key) child 0 0 parent [um $x] [um $y]
-    identify $name
-}
+source [file join [file dirname [info script]] rows.tcl]
 
 # a terminal: a Metal1 stub from y_from to the track of net in channel
 proc terminal {channel net x y_from} {
@@ -251,14 +217,7 @@ foreach row $rows {
             set x [lindex $item 1]
             set top [expr {$center + $tap_height / 2.0}]
             set bottom [expr {$center - $tap_height / 2.0}]
-            if {$type eq "nmos"} {
-                rect psubdiff [expr {$x - $tap_width / 2.0}] $bottom [expr {$x + $tap_width / 2.0}] $top
-                rect psubdiffcont [expr {$x - 0.08}] [expr {$bottom + 0.07}] [expr {$x + 0.08}] [expr {$top - 0.07}]
-            } else {
-                rect nsubdiff [expr {$x - $tap_width / 2.0}] $bottom [expr {$x + $tap_width / 2.0}] $top
-                rect nsubdiffcont [expr {$x - 0.08}] [expr {$bottom + 0.07}] [expr {$x + 0.08}] [expr {$top - 0.07}]
-            }
-            rect metal1 [expr {$x - 0.13}] [expr {$bottom + 0.07}] [expr {$x + 0.13}] [expr {$top - 0.07}]
+            well_tie $type $x $bottom $top $tap_width
             terminal sd_$index $well $x [expr {$bottom + 0.3}]
             continue
         }

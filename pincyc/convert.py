@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------
 import csv
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,7 +10,8 @@ from . import correction, phases, rig, spice, waves
 
 INPUTS = rig.ROOT / "tests" / "cases" / "convert_inputs.csv"
 RESET_CLOCKS = 1
-TAIL = "v(xcore.xmdac.xota.tail)"
+# the MDAC is its flat extraction, where the OTA's node tail is named xota_tail
+TAIL = "v(xcore.xmdac.xota_tail)"
 SUMMING = ("v(xcore.xmdac.sump)", "v(xcore.xmdac.sumn)")
 PROBES = ["v(decp)", "v(decm)", "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)",
           "v(outp)", "v(outn)", TAIL, *SUMMING]
@@ -102,7 +102,7 @@ def main():
     print(f"CMFB preset: VCTRL {preset[0]:.4f} V, output common mode {preset[1]:.4f} V", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: one(item[0], *item[1], base, vdd, preset), enumerate(inputs)))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.print_cpu(f"{len(results)} conversions")
 
     with open(base / "convert.csv", "w", newline="") as handle:
         table = csv.writer(handle)
@@ -125,8 +125,6 @@ def main():
     print(f"sum_min_mv = {min(r['sum_min_v'] for r in results) * 1e3:.1f}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"ota_current_ratio = {ratio:.4f}")
-    print(f"cpu time of {len(results)} conversions: {cpu.ru_utime + cpu.ru_stime:.1f} s "
-          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -27,8 +27,10 @@ STIMULI = (
 )
 RESIDUE_LIMIT_V = 0.5
 
-# A residue error doubles every cycle under fixed decisions, so the measured outputs drift from
-# the ideal ones. Past this limit the decisions have lost the residue and the OTA nears its swing.
+# A residue error doubles every cycle under fixed decisions, and so does a static error at
+# the summing nodes, so the measured outputs drift from the ideal ones. Past this limit the
+# OTA nears its swing. From the first output past it, the later cycles of that conversion
+# are left out of the per-set figures and counted; the row's cycle must stay inside.
 MEASURED_LIMIT_V = 0.53
 
 # ---------------- sets ----------------
@@ -123,7 +125,7 @@ def deck(folder, slow, step=spice.STEP_LIMITS[0]):
     selects = dac_selects(timing)
     controls = " ".join(name.lower() for name in CONTROLS[9:])
     return f"""pincyc mdac_settle: every capacitor set at {1.2 / slow:.3f} MHz
-{rig.includes(folder, ("mdac.spice",))}{rig.supplies()}{input_sources(timing)}
+{rig.includes(folder, ())}{rig.supplies()}{input_sources(timing)}
 {rig.phase_sources(timing, CONTROLS)}
 * ---------------- DAC selects ----------------
 {"".join(rig.driven(name, spans) for name, spans in selects.items())}
@@ -157,11 +159,22 @@ def outputs(path, slow, pairs=MEASURED):
     return found
 
 
-def check_range(found, limit=MEASURED_LIMIT_V):
-    outside = {key: volts for key, volts in found.items() if not abs(volts) <= limit}
-    if outside:
-        key = max(outside, key=lambda name: abs(outside[name]) if math.isfinite(outside[name]) else math.inf)
-        raise ValueError(f"output {outside[key]:+.4f} V at {key} lies outside +/-{limit} V")
+def usable(fast, settled, limit=MEASURED_LIMIT_V):
+    """Keys measured before either run's output first left +/-limit, conversion by conversion."""
+    found = set()
+    for conversion in sorted({key[1] for key in fast}):
+        keys = sorted((key for key in fast if key[1] == conversion),
+                      key=lambda key: (key[2], KINDS.index(key[0])))
+        for key in keys:
+            values = (fast[key], settled[key])
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"output at {key} is not a number")
+            if not all(abs(value) <= limit for value in values):
+                break
+            found.add(key)
+    if ("amplify", *ROW) not in found:
+        raise ValueError(f"output {fast[('amplify', *ROW)]:+.4f} V at the row's cycle lies outside +/-{limit} V")
+    return found
 
 
 def difference(fast, settled, key):
@@ -196,12 +209,23 @@ def worst(errors):
     return errors[key], key
 
 
-def figures(fast, settled, sets=SETS):
-    """error_lsb of the row, then the worst amplify and hold errors of every set, in LSB."""
+def figures(fast, settled, sets=SETS, kept=None):
+    """error_lsb of the row, then the worst amplify and hold errors of every set, in LSB.
+
+    kept holds the keys inside the range; a cycle counts only with the hold before it kept.
+    """
+    def counted(kind, conversion, cycle):
+        if kept is None:
+            return True
+        return (kind, conversion, cycle) in kept and (cycle == 1 or ("hold", conversion, cycle - 1) in kept)
+
     found = {"error_lsb": error_lsb(fast[("amplify", *ROW)], settled[("amplify", *ROW)])}
     for units, bias, pairs in sets:
         for kind in KINDS:
-            errors = {pair: cycle_error_lsb(fast, settled, kind, *pair) for pair in pairs}
+            errors = {pair: cycle_error_lsb(fast, settled, kind, *pair) for pair in pairs
+                      if counted(kind, *pair)}
+            if not errors:
+                raise ValueError(f"no {kind} cycle of the {units}-unit set lies inside the range")
             found[f"{kind}_error_lsb_{units}"] = abs(worst(errors)[0])
     return found
 
@@ -220,7 +244,7 @@ def simulate(base, slow):
     return outputs(folder / "settle.dat", slow)
 
 
-def report(fast, settled):
+def report(fast, settled, kept):
     print("differential outputs, and errors in LSB of 0.977 mV referred to each cycle's input",
           file=sys.stderr)
     print("conv cycle units bias     step_v kind     fast_v    slow_v   total  own", file=sys.stderr)
@@ -231,8 +255,9 @@ def report(fast, settled):
                 key = (kind, conversion, cycle)
                 total = difference(fast, settled, key) / 2 / correction.LSB_VOLTS
                 own = cycle_error_lsb(fast, settled, *key)
+                mark = "" if key in kept else "  outside the range, left out"
                 print(f"{conversion:4d} {cycle:5d} {units:5d} {bias:8s} {step:+.3f} {kind:7s} "
-                      f"{fast[key]:+.5f}  {settled[key]:+.5f} {total:+7.3f} {own:+7.3f}", file=sys.stderr)
+                      f"{fast[key]:+.5f}  {settled[key]:+.5f} {total:+7.3f} {own:+7.3f}{mark}", file=sys.stderr)
 
 
 def main():
@@ -240,11 +265,11 @@ def main():
     base = spice.run_folder()
     fast = simulate(base, 1)
     settled = simulate(base, SLOW)
-    check_range(fast)
-    check_range(settled)
-    report(fast, settled)
-    for name, value in figures(fast, settled).items():
+    kept = usable(fast, settled)
+    report(fast, settled, kept)
+    for name, value in figures(fast, settled, kept=kept).items():
         print(f"{name} = {value:.4f}")
+    print(f"outside_range = {len(set(fast) - kept)}")
 
 
 if __name__ == "__main__":

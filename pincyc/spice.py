@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -27,16 +28,23 @@ def netlist():
     return _given("SIGNOFF_NETLIST")
 
 
+def print_cpu(what):
+    """CPU time of every ngspice run so far, on standard error with the corner."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu time of {what}: {usage.ru_utime + usage.ru_stime:.1f} s "
+          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
+
+
 def run_folder():
     folder = Path(_given("SIGNOFF_DIR"))
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
 
-# The kit's r3_cmc ladder resistors stop ngspice ("timestep too small") at a few
-# strobe edges; the same deck with a different step limit runs through. One
-# mismatch sample stopped at a strobe edge under every step limit and ran
-# through only with a tighter charge tolerance, which is the last attempt.
+# A few strobe edges stop ngspice with "timestep too small" at node vrefp, for
+# a cause not yet found, and the same deck with another step limit runs through.
+# One mismatch sample stopped under every step limit and ran through only with
+# a tighter charge tolerance, which is the last attempt.
 STEP_LIMITS = ("10n", "7n", "5n", "4n")
 LAST_OPTION = "chgtol=1e-15"
 

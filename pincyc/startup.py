@@ -2,8 +2,6 @@
 # startup.py : supply ramp, reset and two conversions
 # ----------------------------------------------------------------
 import os
-import resource
-import sys
 
 from . import convert, correction, phases, rig, spice, waves
 
@@ -45,9 +43,7 @@ def main():
         ideal.append(correction.ideal_code(vin))
         print(f"conversion {conversion + 1}: vin {vin:+.4f} V  code {codes[-1]:4d}  ideal {ideal[-1]:4d}")
     print(f"code_error_lsb = {waves.code_error(codes, ideal)}")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu time of the start-up run: {cpu.ru_utime + cpu.ru_stime:.1f} s "
-          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
+    spice.print_cpu("the start-up run")
 
 
 if __name__ == "__main__":

@@ -31,11 +31,4 @@ xswitches VDD VSS VINP VINN OUTP OUTN SUMP SUMN VREFP VREFN VCM VCMI CMPP CMPN
 + BCMI3 BSUM3 BOUT3 BHLD3 ACMI4 ASUM4 AOUT4 ADAC4 AHLD4 BCMI4 BSUM4 BOUT4 BHLD4
 + mdac_switches
 
-* ---------------- estimated wire loads ----------------
-* summing node: ten bottom-plate switches and the pair's gates
-cwsump SUMP VSS 10f
-cwsumn SUMN VSS 10f
-* output: twenty top-plate switches, the multiplexer and the CMFB
-cwoutp OUTP VSS 20f
-cwoutn OUTN VSS 20f
 .ends mdac

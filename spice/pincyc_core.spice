@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------
 * pincyc_core.spice : analog converter with its decision register
 * ----------------------------------------------------------------
-.include mdac.spice
-
 .subckt pincyc_core VDD VDDA VSS VINP VINN VREFP VREFN VCM IBIAS CLK STROBE
 + RSTB FORCE_EN FORCE1 FORCE0 SIN ORST MUXS BS1 BS0 P1 P1B P2 P2B
 + ACMI0 ASUM0 AOUT0 ADAC0 AHLD0 BCMI0 BSUM0 BOUT0 BHLD0 ACMI1 ASUM1 AOUT1 ADAC1 AHLD1 BCMI1 BSUM1

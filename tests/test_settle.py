@@ -120,15 +120,38 @@ def test_missing_or_nan_output_fails():
         settle.worst({})
 
 
-def test_output_outside_range_fails():
-    found = full(0.2)
-    settle.check_range(found)
-    found["hold", 1, 9] = -0.6
-    with pytest.raises(ValueError, match="-0.6"):
-        settle.check_range(found)
-    found["hold", 1, 9] = math.nan
+def test_drift_out_of_range_leaves_later_cycles_out():
+    fast, settled = full(0.2), full(0.2)
+    settled["hold", 1, 8] = -0.6
+    kept = settle.usable(fast, settled)
+    assert ("amplify", 1, 8) in kept
+    assert ("hold", 1, 7) in kept
+    assert ("hold", 1, 8) not in kept
+    assert ("amplify", 1, 9) not in kept
+    assert ("amplify", 0, 1) in kept
+    # a large own error in cycle 9 must not count once cycle 8 has left the range
+    fast["amplify", 1, 9] = 0.2 + 0.1
+    found = settle.figures(fast, settled, kept=kept)
+    assert found["amplify_error_lsb_1"] == 0
+    assert found["hold_error_lsb_1"] == 0
+
+
+def test_row_outside_range_fails():
+    fast, settled = full(0.2), full(0.2)
+    fast["amplify", 0, 1] = 0.6
+    with pytest.raises(ValueError, match="0.6"):
+        settle.usable(fast, settled)
+    fast["amplify", 0, 1] = math.nan
     with pytest.raises(ValueError):
-        settle.check_range(found)
+        settle.usable(fast, settled)
+
+
+def test_set_with_every_cycle_out_of_range_fails():
+    fast, settled = full(0.2), full(0.2)
+    fast["amplify", 1, 4] = -0.6
+    kept = settle.usable(fast, settled)
+    with pytest.raises(ValueError, match="amplify cycle of the 2-unit set"):
+        settle.figures(fast, settled, kept=kept)
 
 
 # ---------------- stimulus ----------------

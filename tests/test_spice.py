@@ -58,3 +58,14 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(spice.SpiceError):
         spice.header()
+
+
+def test_cpu_line_sums_children_and_names_the_corner(monkeypatch, capsys):
+    class Usage:
+        ru_utime = 12.25
+        ru_stime = 0.5
+
+    monkeypatch.setattr(spice.resource, "getrusage", lambda who: Usage)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    spice.print_cpu("16 conversions")
+    assert capsys.readouterr().err == "cpu time of 16 conversions: 12.8 s at ss_hot\n"

@@ -53,18 +53,29 @@ The converter is built as follows. Leaf blocks are xschem schematics in
 | `cells/mdac_switches.sch` | leaf | sampling, DAC, hold and shedding switches |
 | `cells/dac_ctrl.sch` | leaf | decision register at the fall of CLK, DAC selects |
 | `spice/mdac.spice` | SPICE | OTA, capacitors and switches, CMFB pins joined |
+| `spice/pincyc_core.spice` | SPICE | the analog converter with its register |
 | `layout/mdac_caps.tcl` | Magic | capacitor array, common centroid with a dummy ring |
 | `layout/ota.tcl` | Magic | OTA in rows, input pair and mirrors interleaved with dummies, capacitor column |
-| `spice/pincyc_core.spice` | SPICE | the analog converter with its register |
+| `layout/mdac_switches.tcl` | Magic | switch bank in rows mirrored about its centre line, shared nets as mirrored column pairs |
+| `layout/mdac.tcl` | Magic | the MDAC: array over the switch bank, OTA beside it, plate channel and port field |
+| `layout/rows.tcl` | Magic | drawing procedures shared by the OTA and the switch bank |
 
 The sequencer, the phase generator and the adder in logic come in a
 later step. Until then the benches drive the phases from a schedule
 (`pincyc/phases.py`) through 100 ohm with 1 ns edges straight into the
 IP's own gates, and the code is formed in Python
-(`pincyc/correction.py`). The OTA and the capacitor array are drawn,
-and every bench simulates their extracted netlists. The switches and the
-MDAC cell that wires the leaves together are not drawn yet, so their
-wiring is still the estimated loads in `spice/mdac.spice`.
+(`pincyc/correction.py`). The MDAC is drawn as one cell that places
+the OTA, the switch bank and the capacitor array and wires them. The
+converter benches (`convert`, `startup`, `mdac_settle`) simulate its flat
+extraction, and `ota_loop` the separate extractions of the OTA, the
+switch bank and the array. The bias cell, the reference ladder, the
+comparators and `dac_ctrl` are still simulated from their schematics.
+The picture below (`doc/mdac_layout.png`, written by `make
+doc/mdac_layout.png` with `layout/png.py`) shows the array at the top,
+the plate channel, the switch bank with its strap field, and the OTA on
+the right.
+
+![MDAC layout](doc/mdac_layout.png)
 
 ## 2. Results
 
