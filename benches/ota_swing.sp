@@ -43,6 +43,9 @@ einn    inn    vcmi   drive 0 -0.5
 bcm     vctrl  0      v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
 
 * ---------------------------------------------------------------- operating point guesses
+* The servoed operating points converge with Sparse 1.3 but not with the
+* KLU solver that the converter benches take from the configuration.
+.option sparse
 .nodeset v(outp)={0.55 + target/2} v(outn)={0.55 - target/2}
 .nodeset v(xota.xp)={vdd - 0.5} v(xota.xn)={vdd - 0.5}
 

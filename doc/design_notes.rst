@@ -573,7 +573,11 @@ moved. ngspice's KLU solver (``.option klu``) gives the same decisions
 in 195 s, with 32 s of factoring, and ``mdac_settle`` at ss_hot gives
 the same figures to 0.0001 LSB with it (0.2453 LSB, in 223 s of wall
 time against 421 s). Both configurations that run the converter benches
-now set it.
+now set it. In the next whole run the servoed operating points of
+``ota_swing`` failed under KLU at every corner ("timestep too small"
+in the operating point), and they converge with Sparse 1.3, so that
+deck selects Sparse 1.3 itself. At tt and ss_hot it then gives the same
+swing as before the change (``signoff sim``).
 
 3.6 Clock escapes beside the common-mode loop
 ---------------------------------------------
@@ -646,3 +650,13 @@ the schematic and the layout, to move every corner down by about 7 mV.
 ``convert`` then gives 16.7 mV at tt, 15.8 mV at ss_cold, 28.4 mV at
 ss_hot and 21.9 mV at ff_cold, with every code within 2 LSB at each
 corner (``signoff sim`` at each corner).
+
+In ``make crossings`` on the same layout, ``convert`` at ff, 1.08 V,
+125 C with bcs passives gives 31.6 mV against 30 mV (mean +6.7 mV over
+the sampling instants), while ss_hot now sits at -28.4 mV (mean 0). A
+wider MC would lower the first and raise the second, so MC stays at
+2.6u, and that crossing case stands open in ``signoff/pending``. The
+spread from phase to phase, about 55 mV peak to peak at both hot
+corners against 26 mV at tt, is what must come down. Its cause is not
+yet found.
+

@@ -269,10 +269,12 @@ matched in LVS.
 =======
 
 "CI run" is the whole run of ``signoff run signoff/pincyc.toml`` in
-``.ci/run`` on a clean clone, which simulates the extracted OTA and
-capacitor array and the schematics of the other leaf cells with the
-estimated wire loads between them. "Crossings" is ``make crossings``,
-recorded in ``doc/crossings.txt`` on the same netlists.
+``.ci/run`` on a clean clone. Its converter benches simulate the flat
+extraction of the drawn MDAC, ``ota_loop`` the separate extractions of
+the OTA, the switch bank and the capacitor array, and every bench the
+schematics of the bias cell, the reference ladder, the comparators and
+``dac_ctrl``. "Crossings" is ``make crossings``, recorded in
+``doc/crossings.txt`` on the same netlists.
 
 .. list-table:: Runs for the findings
    :header-rows: 1
@@ -287,47 +289,56 @@ recorded in ``doc/crossings.txt`` on the same netlists.
    * - R2
      - ``convert`` at ss_hot and at ff, 1.08 V, 125 C with bcs passives,
        left-out plates held as in the schedule (crossings)
-     - every code within 1 LSB at both corners, output common mode and
-       tail headroom within their rows
+     - every code within 2 LSB at both corners and tail headroom within
+       its row; output common mode 28.4 mV at ss_hot and 31.6 mV at ff,
+       1.08 V, 125 C against 30 mV (the second open)
    * - R3
      - ``convert`` at tt, +/-125.0 mV with the strobe at 150 and 355 ns
        (CI run)
-     - codes 384, 384, 640 and 640 against ideal 384 and 640
+     - codes 385, 385, 641 and 641 against ideal 384 and 640
    * - R4
      - ``ota_offset``, 30 samples at tt, and ``convert`` with five
        mismatch samples at tt (CI run)
-     - offset sigma 2.15 mV against 0.6 mV; worst code 9 LSB against
-       4 LSB, with code offsets from -7.9 to +5.2 LSB (both open)
+     - offset sigma 2.76 mV against 0.6 mV; worst code 8 LSB against
+       4 LSB, with code offsets from -6.9 to +1.9 LSB (both open)
    * - R6
      - ``tests/test_correction.py``, a weighted sum of exactly 512.5
      - 513, with round half to even giving 512
    * - R8, R14
      - ``convert`` CPU time of its sixteen conversions, one ngspice thread
        each (CI run)
-     - 1,009 s at tt, 949 s at ss_cold, 917 s at ss_hot, 1,198 s at
-       ff_cold and 1,051 to 1,147 s per mismatch sample, against 1,000 s;
-       CI 12,123 s against 10,000 s (both open)
+     - 1,565 s at tt, 1,498 s at ss_cold, 1,411 s at ss_hot, 1,744 s at
+       ff_cold and 1,223 to 1,697 s per mismatch sample beside ``make
+       crossings``, against 1,000 s; the convert runs alone 13,894 s
+       against 10,000 s for CI (both open)
    * - R9
      - ``convert`` at every corner (CI run)
-     - output common mode within 22.9 mV of VCM (ss_hot), against 30 mV;
-       66.7 to 67.1 mV in three mismatch samples (open)
+     - output common mode within 28.4 mV of VCM (ss_hot), against 30 mV;
+       59.4 to 66.8 mV in three mismatch samples (open)
    * - R10, R19
      - ``convert`` at every corner (CI run)
-     - least tail voltage 393 mV (ss_hot) against 100 mV; lowest
-       summing node 98.9 mV at ss_cold
+     - least tail voltage 402 mV (ss_hot) against 100 mV; lowest
+       summing node 95.8 mV at ss_cold
    * - R11
      - ``mdac_settle`` and ``convert`` at every corner (CI run)
-     - first-cycle error 0.125 LSB worst (ss_hot) against 0.25 LSB;
-       power 71.4 uW at tt against the 80 uW budget; stretch
-       ota_current_ratio 0.559 to 0.593, missed against 0.55
+     - first-cycle error 0.157 LSB worst (ss_hot) against 0.25 LSB;
+       power 72.5 uW at tt against the 80 uW budget; stretch
+       ota_current_ratio 0.561 to 0.594, missed against 0.55
    * - R12
      - ``signoff run signoff/ota.toml`` (CI)
      - DRC clean, LVS match with VCS and VCTRL as two pins
    * - R13
      - ``ota_loop`` at every corner (CI run)
-     - pm_deg 63.7 (ss_cold) and cm_pm_deg 51.5 (ff_cold) worst,
-       against 60 and 45; 61.7 (ss_bcs) and 53.1 worst at the crossings
+     - pm_deg 62.7 (ss_cold) and cm_pm_deg 49.3 (ff_cold) worst,
+       against 60 and 45; 60.5 (ss_bcs) and 51.1 worst at the crossings
+   * - R16, C4
+     - ``signoff run signoff/mdac.toml`` (CI), and ``convert``,
+       ``startup`` and ``mdac_settle`` (CI run)
+     - DRC clean and LVS match of the drawn MDAC (169,382 um2, 8.84 pF of
+       wiring), planted fault mdac_uncrossed_inputs caught by LVS;
+       the converter benches read the MDAC's flat extraction
    * - R18
-     - ``ota_swing`` at every corner (CI run)
-     - 70 dB of gain from 0.201 to 0.907 V per side at ss_hot, the
+     - ``ota_swing`` at ss_hot (``signoff sim``; in the CI run it found
+       no operating point under KLU, design notes 3.5)
+     - 70 dB of gain from 0.191 to 0.903 V per side at ss_hot, the
        narrowest corner, against 0.27 to 0.83 V

@@ -80,75 +80,87 @@ the right.
 ## 2. Results
 
 Every figure below comes from the whole run of `signoff run
-signoff/pincyc.toml` in `.ci/run` on a clean clone, at the sizes
-committed here. That configuration simulates the extracted OTA and
-capacitor array and the schematics of the other leaf cells, with the
-estimated wire loads of `spice/mdac.spice` between them, so the source
-column reads "OTA and array extracted". None comes from the model, which
-does not exist yet. The corner given is the worst of tt, ss_cold, ss_hot
-and ff_cold, or the only one where the row is set. Rows that are not met
-stand in `signoff/pending` with their reason.
+signoff/pincyc.toml` in `.ci/run` on a clean clone, at the sizes and
+layout committed here, except the two swing figures, which come from
+`signoff sim` of bench `ota_swing` at ss_hot. In that CI run the swing
+bench found no operating point under the KLU solver, and the deck now
+selects Sparse 1.3 itself (design notes 3.5). The source column names
+what the bench simulates: "MDAC extracted" is the flat extraction of
+the drawn MDAC with the schematics of the bias cell, the reference
+ladder, the comparators and `dac_ctrl`, and `ota_loop` reads the
+separate extractions of the OTA, the switch bank and the capacitor
+array. None comes from the model, which does not exist yet. The corner
+given is the worst of tt, ss_cold, ss_hot and ff_cold, or the only one
+where the row is set. Rows that are not met stand in `signoff/pending`
+with their reason.
 
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
-| codes_typical | 2 LSB | convert | tt | 1 LSB | met | OTA and array extracted |
-| codes_corners | 4 LSB | convert | every corner | 1 LSB | met | OTA and array extracted |
-| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 4 | 9 LSB | open | OTA and array extracted |
-| startup | 4 LSB | startup | every corner | 1 LSB | met | OTA and array extracted |
-| power | 300 uW | convert | tt | 71.4 uW | met | OTA and array extracted |
-| ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.593 | missed | OTA and array extracted |
-| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.125 LSB | met | OTA and array extracted |
-| ota_phase_margin | 60 deg | ota_loop | ss_cold | 63.7 deg | met | OTA and array extracted |
-| ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 51.5 deg | met | OTA and array extracted |
-| output_cm (own) | 30 mV | convert | ss_hot | 22.9 mV | met | OTA and array extracted |
-| tail_headroom (own) | 100 mV | convert | ss_hot | 393 mV | met | OTA and array extracted |
-| ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.201 V | met | OTA extracted |
-| ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.907 V | met | OTA extracted |
-| ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.15 mV | open | OTA extracted |
+| codes_typical | 2 LSB | convert | tt | 2 LSB | met | MDAC extracted |
+| codes_corners | 4 LSB | convert | every corner | 2 LSB | met | MDAC extracted |
+| codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 2 | 8 LSB | open | MDAC extracted |
+| startup | 4 LSB | startup | tt, ss_cold, ff_cold | 2 LSB | met | MDAC extracted |
+| power | 300 uW | convert | tt | 72.5 uW | met | MDAC extracted |
+| ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.594 | missed | MDAC extracted |
+| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.157 LSB | met | MDAC extracted |
+| ota_phase_margin | 60 deg | ota_loop | ss_cold | 62.7 deg | met | OTA, switches and array extracted |
+| ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 49.3 deg | met | OTA, switches and array extracted |
+| output_cm (own) | 30 mV | convert | ss_hot | 28.4 mV | met | MDAC extracted |
+| tail_headroom (own) | 100 mV | convert | ss_hot | 402 mV | met | MDAC extracted |
+| ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.191 V | met | OTA extracted |
+| ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.903 V | met | OTA extracted |
+| ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.76 mV | open | OTA extracted |
 
-In that run conversion 16 of mismatch sample 2 ran through only with
-the last attempt of the simulator ladder, a tighter charge tolerance
-(design notes 2.16).
 The rows of the model, the logic and the flow are not measured yet.
-`settling_first_cycle` and both phase margins are set on the extracted
-MDAC and OTA. The drawn OTA is clean in DRC and matches its schematic
-in LVS in `signoff/ota.toml`, but its phase-margin row there stays open
-until the other cells of the loop bench are drawn. The switches and the
-MDAC cell are not drawn yet, so no figure comes from an extracted MDAC.
-The crossing corners (fast and hot at 1.08 V, and passives against
+The drawn MDAC and OTA are clean in DRC and match their schematics in
+LVS in `signoff/mdac.toml` and `signoff/ota.toml`. The MDAC covers
+169,382 um2 with 8.84 pF of extracted wiring, of which 6.27 pF lie in
+the switch bank and 1.60 pF in the array. The settling row of
+`signoff/mdac.toml` (0.157 LSB at ss_hot, the same run of the same
+netlist) and the phase-margin row of `signoff/ota.toml` stay open until
+the bias cell and the other cells of their benches are drawn. The
+crossing corners (fast and hot at 1.08 V, and passives against
 transistors) are recorded in `doc/crossings.txt` by `make crossings`,
 with the leakage run of the converter at ss_hot and at fast and hot
-with 1.08 V.
+with 1.08 V. There every row is met except the output common mode at
+fast and hot with 1.08 V, 31.6 mV against 30 mV, which stands in
+`signoff/pending`.
 
 The sixteen codes at tt from the same run follow. Half of the inputs
 are decided with the strobe 150 ns after the rise of CLK, the other half
-with it at 355 ns.
+with it at 355 ns. The codes above mid-scale sit 1 to 2 LSB high, a
+gain error of the first cycles that the trim words are meant to take
+out once the adder is built.
 
 | input (V) | strobe (ns) | code | ideal |
 |---|---|---|---|
-| -0.4980 | 355 | 1 | 2 |
-| -0.4310 | 150 | 70 | 71 |
-| -0.3627 | 355 | 140 | 141 |
-| -0.2913 | 150 | 213 | 214 |
+| -0.4980 | 355 | 2 | 2 |
+| -0.4310 | 150 | 71 | 71 |
+| -0.3627 | 355 | 141 | 141 |
+| -0.2913 | 150 | 214 | 214 |
 | -0.2188 | 355 | 288 | 288 |
-| -0.1250 | 150 | 384 | 384 |
-| -0.1250 | 355 | 384 | 384 |
-| -0.0612 | 150 | 449 | 449 |
-| +0.0137 | 355 | 526 | 526 |
-| +0.0871 | 150 | 601 | 601 |
-| +0.1250 | 355 | 640 | 640 |
-| +0.1250 | 150 | 640 | 640 |
-| +0.1994 | 355 | 717 | 716 |
-| +0.2756 | 150 | 795 | 794 |
-| +0.3542 | 355 | 875 | 875 |
+| -0.1250 | 150 | 385 | 384 |
+| -0.1250 | 355 | 385 | 384 |
+| -0.0612 | 150 | 450 | 449 |
+| +0.0137 | 355 | 527 | 526 |
+| +0.0871 | 150 | 602 | 601 |
+| +0.1250 | 355 | 641 | 640 |
+| +0.1250 | 150 | 641 | 640 |
+| +0.1994 | 355 | 718 | 716 |
+| +0.2756 | 150 | 796 | 794 |
+| +0.3542 | 355 | 876 | 875 |
 | +0.4980 | 150 | 1023 | 1022 |
 
-The convert bench prints its CPU time at every run. In the same run its
-sixteen conversions took 1,009 s of CPU at tt, 949 s at ss_cold, 917 s
-at ss_hot and 1,198 s at ff_cold, and 1,051 to 1,147 s for each mismatch
-sample, against a budget of 1,000 s per corner. CI took 12,123 s of CPU
-and 29 minutes on 8 cores, against 10,000 s. Both budgets stand in `signoff/pending`. The
-conversions run in parallel, one ngspice thread each.
+The convert bench prints its CPU time at every run. In that CI run,
+which shared the machine's 8 cores with `make crossings`, its sixteen
+conversions took 1,565 s of CPU at tt, 1,498 s at ss_cold, 1,411 s at
+ss_hot and 1,744 s at ff_cold, and 1,223 to 1,697 s for each mismatch
+sample, 13,894 s in all. Runs of `signoff sim` of one corner each, four
+side by side, took 1,014 to 1,306 s. The budget is 1,000 s per corner
+and 10,000 s for the whole of CI, and both stand in `signoff/pending`.
+The conversions run in parallel, one ngspice thread each, with the KLU
+solver, which the coupling capacitance of the extraction makes worth
+while (design notes 3.5).
 
 ## 3. Use
 
