@@ -135,8 +135,9 @@ They are kept here with their state.
      - serious
      - mdac_settle measures the amplify and hold errors of every set in
        its own bias state at every corner and feeds them to the model.
-     - Not built yet (pending). ``mdac_settle`` measures the first cycle
-       only.
+     - ``mdac_settle`` prints the amplify and hold errors of every set
+       in its own bias state at every corner, on the extracted MDAC. The
+       model that reads them is not built yet (pending).
    * - C4
      - The MDAC is extracted as three separate leaves, so the wiring
        between them is never drawn, compared or extracted.
