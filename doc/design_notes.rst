@@ -579,6 +579,19 @@ in the operating point), and they converge with Sparse 1.3, so that
 deck selects Sparse 1.3 itself. At tt and ss_hot it then gives the same
 swing as before the change (``signoff sim``).
 
+The next whole run of ``.ci/run`` found every operating point of
+``ota_swing`` and gave its figures at every corner, at ss_hot the same
+as ``signoff sim`` above (0.191 to 0.903 V). It ran on
+another machine of 8 cores, and every CPU time rose with it: convert
+took 2,163 to 2,849 s a corner, ``startup`` 345 to 409 s, and the whole
+of ``.ci/run`` 30,900 s of CPU in 77 minutes, with every code and
+figure as before. ``startup`` at tt, run alone by ``signoff sim`` on
+that machine while idle, took 310 s against 170 to 190 s a corner in
+the CI run before, so the machine itself is 1.6 to 1.8 times slower, and
+running the benches side by side adds about a quarter. On 2 cores this
+CI would run for about four hours, past its cut at 120 minutes. Both
+CPU budgets stay open.
+
 3.6 Clock escapes beside the common-mode loop
 ---------------------------------------------
 

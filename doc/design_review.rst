@@ -308,10 +308,14 @@ schematics of the bias cell, the reference ladder, the comparators and
    * - R8, R14
      - ``convert`` CPU time of its sixteen conversions, one ngspice thread
        each (CI run)
-     - 1,565 s at tt, 1,498 s at ss_cold, 1,411 s at ss_hot, 1,744 s at
-       ff_cold and 1,223 to 1,697 s per mismatch sample beside ``make
-       crossings``, against 1,000 s; the convert runs alone 13,894 s
-       against 10,000 s for CI (both open)
+     - 2,516 s at tt, 2,330 s at ss_cold, 2,163 s at ss_hot, 2,849 s
+       at ff_cold and 2,413 to 2,767 s per mismatch sample, against
+       1,000 s; the convert runs 22,671 s and the whole of ``.ci/run``
+       30,900 s of CPU in 77 minutes on 8 cores, against 10,000 s for
+       CI (both open). The machine of that run is slower than the one
+       of the earlier runs: ``startup`` at tt alone took 310 s on it,
+       against 170 to 190 s a corner in the CI run before on the other
+       machine
    * - R9
      - ``convert`` at every corner (CI run)
      - output common mode within 28.4 mV of VCM (ss_hot), against 30 mV;
@@ -339,7 +343,6 @@ schematics of the bias cell, the reference ladder, the comparators and
        wiring), planted fault mdac_uncrossed_inputs caught by LVS;
        the converter benches read the MDAC's flat extraction
    * - R18
-     - ``ota_swing`` at ss_hot (``signoff sim``; in the CI run it found
-       no operating point under KLU, design notes 3.5)
+     - ``ota_swing`` at every corner (CI run)
      - 70 dB of gain from 0.191 to 0.903 V per side at ss_hot, the
        narrowest corner, against 0.27 to 0.83 V

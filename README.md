@@ -81,10 +81,7 @@ the right.
 
 Every figure below comes from the whole run of `signoff run
 signoff/pincyc.toml` in `.ci/run` on a clean clone, at the sizes and
-layout committed here, except the two swing figures, which come from
-`signoff sim` of bench `ota_swing` at ss_hot. In that CI run the swing
-bench found no operating point under the KLU solver, and the deck now
-selects Sparse 1.3 itself (design notes 3.5). The source column names
+layout committed here. The source column names
 what the bench simulates: "MDAC extracted" is the flat extraction of
 the drawn MDAC with the schematics of the bias cell, the reference
 ladder, the comparators and `dac_ctrl`, and `ota_loop` reads the
@@ -151,16 +148,21 @@ out once the adder is built.
 | +0.3542 | 355 | 876 | 875 |
 | +0.4980 | 150 | 1023 | 1022 |
 
-The convert bench prints its CPU time at every run. In that CI run,
-which shared the machine's 8 cores with `make crossings`, its sixteen
-conversions took 1,565 s of CPU at tt, 1,498 s at ss_cold, 1,411 s at
-ss_hot and 1,744 s at ff_cold, and 1,223 to 1,697 s for each mismatch
-sample, 13,894 s in all. Runs of `signoff sim` of one corner each, four
-side by side, took 1,014 to 1,306 s. The budget is 1,000 s per corner
-and 10,000 s for the whole of CI, and both stand in `signoff/pending`.
-The conversions run in parallel, one ngspice thread each, with the KLU
-solver, which the coupling capacitance of the extraction makes worth
-while (design notes 3.5).
+The convert bench prints its CPU time at every run. In that CI run, on
+a machine of 8 cores, its sixteen conversions took 2,516 s of CPU at tt,
+2,330 s at ss_cold, 2,163 s at ss_hot and 2,849 s at ff_cold, and 2,413
+to 2,767 s for each mismatch sample, 22,671 s in all. `startup` took 345
+to 409 s a corner. The whole of `.ci/run` took 77 minutes and 30,900 s
+of CPU (user and system time of the run). That machine is slower than
+the one of the earlier runs in the design notes: the same `startup` deck
+at tt, run alone by `signoff sim` on it while idle, took 310 s, against
+170 to 190 s in the earlier CI run on the other machine. The budget is
+1,000 s per corner and 10,000 s for the whole of CI, and both stand in
+`signoff/pending`. On a machine of 2 cores this CI would run for about
+four hours, past its cut at 120 minutes. The conversions run in
+parallel, one ngspice thread each, with the KLU solver, which the
+coupling capacitance of the extraction makes worth while (design notes
+3.5).
 
 ## 3. Use
 
