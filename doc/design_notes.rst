@@ -585,7 +585,9 @@ as ``signoff sim`` above (0.191 to 0.903 V). It ran on
 another machine of 8 cores, and every CPU time rose with it: convert
 took 2,163 to 2,849 s a corner, ``startup`` 345 to 409 s, and the whole
 of ``.ci/run`` 30,900 s of CPU in 77 minutes, with every code and
-figure as before. ``startup`` at tt, run alone by ``signoff sim`` on
+figure as before. A second whole run on that machine took 27,087 s of
+CPU in 69 minutes, convert 1,858 to 2,453 s a corner, with the same
+figures. ``startup`` at tt, run alone by ``signoff sim`` on
 that machine while idle, took 310 s against 170 to 190 s a corner in
 the CI run before, so the machine itself is 1.6 to 1.8 times slower, and
 running the benches side by side adds about a quarter. On 2 cores this

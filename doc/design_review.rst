@@ -312,7 +312,8 @@ schematics of the bias cell, the reference ladder, the comparators and
        at ff_cold and 2,413 to 2,767 s per mismatch sample, against
        1,000 s; the convert runs 22,671 s and the whole of ``.ci/run``
        30,900 s of CPU in 77 minutes on 8 cores, against 10,000 s for
-       CI (both open). The machine of that run is slower than the one
+       CI (both open); a second whole run took 27,087 s in 69 minutes,
+       convert 1,858 to 2,453 s a run. The machine of those runs is slower than the one
        of the earlier runs: ``startup`` at tt alone took 310 s on it,
        against 170 to 190 s a corner in the CI run before on the other
        machine

@@ -153,7 +153,10 @@ a machine of 8 cores, its sixteen conversions took 2,516 s of CPU at tt,
 2,330 s at ss_cold, 2,163 s at ss_hot and 2,849 s at ff_cold, and 2,413
 to 2,767 s for each mismatch sample, 22,671 s in all. `startup` took 345
 to 409 s a corner. The whole of `.ci/run` took 77 minutes and 30,900 s
-of CPU (user and system time of the run). That machine is slower than
+of CPU (user and system time of the run). A second whole run of the
+same netlists on the same machine took 69 minutes and 27,087 s of CPU,
+convert 1,858 to 2,453 s a run and 19,464 s in all, with every code and
+figure the same. That machine is slower than
 the one of the earlier runs in the design notes: the same `startup` deck
 at tt, run alone by `signoff sim` on it while idle, took 310 s, against
 170 to 190 s in the earlier CI run on the other machine. The budget is
