@@ -43,7 +43,7 @@ test or run that covers it. A run named here is a bench of
        early phase, the top-plate switch on the late phase, and the
        left-out plates are then held at VCMI and VCM until the next
        sample phase.
-     - The bench phase schedule (``pincyc.phases``) and its test of the
+     - The bench phase schedule (``benches.phases``) and its test of the
        opening order. The leakage run at ss_hot and at fast and hot is
        not built yet (pending).
    * - R3

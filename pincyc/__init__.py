@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------
-# pincyc : converter model, correction and bench measurements
+# pincyc : converter model, trim procedure and correction
 # ----------------------------------------------------------------

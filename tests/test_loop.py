@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from pincyc import loop
+from benches import loop
 
 
 def two_pole(frequency, dc_gain, pole1, pole2):

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 import pytest
 
-from pincyc import phases
+from benches import phases
 
 
 def overlaps(a, b):

@@ -6,7 +6,8 @@ import math
 import numpy as np
 import pytest
 
-from pincyc import correction, phases, settle, waves
+from benches import phases, settle, waves
+from pincyc import correction
 
 LSB = correction.LSB_VOLTS
 

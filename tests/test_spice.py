@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------
 import pytest
 
-from pincyc import spice
+from benches import spice
 
 
 def fake_runs(monkeypatch, stops):

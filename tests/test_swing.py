@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from pincyc import swing
+from benches import swing
 
 TARGETS = np.round(np.arange(-0.80, 0.8001, 0.02), 4)
 CENTRE = 0.52

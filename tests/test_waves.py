@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from pincyc import waves
+from benches import waves
 
 
 def write(path, header, rows):

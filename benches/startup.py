@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------
 import os
 
-from . import convert, correction, phases, rig, spice, waves
+from pincyc import correction
+
+from . import convert, phases, rig, spice, waves
 
 RAMP_NS = (100, 1100)
 RESET_CLOCKS = 12

@@ -5,7 +5,9 @@ import math
 import resource
 import sys
 
-from . import correction, phases, rig, spice, waves
+from pincyc import correction
+
+from . import phases, rig, spice, waves
 
 SLOW = 8
 PROBES = ["v(outp)", "v(outn)"]

@@ -6,7 +6,9 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import correction, phases, rig, spice, waves
+from pincyc import correction
+
+from . import phases, rig, spice, waves
 
 INPUTS = rig.ROOT / "tests" / "cases" / "convert_inputs.csv"
 RESET_CLOCKS = 1

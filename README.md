@@ -62,7 +62,7 @@ The converter is built as follows. Leaf blocks are xschem schematics in
 
 The sequencer, the phase generator and the adder in logic come in a
 later step. Until then the benches drive the phases from a schedule
-(`pincyc/phases.py`) through 100 ohm with 1 ns edges straight into the
+(`benches/phases.py`) through 100 ohm with 1 ns edges straight into the
 IP's own gates, and the code is formed in Python
 (`pincyc/correction.py`). The MDAC is drawn as one cell that places
 the OTA, the switch bank and the capacitor array and wires them. The
