@@ -11,7 +11,7 @@ CORNER     ?= tt
 LAYOUTS    := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(filter-out layout/rows.tcl,$(wildcard layout/*.tcl))))))
 MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist layout convert bench test signoff clean
+.PHONY: netlist layout convert bench model trim-words trim-transistors test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -46,11 +46,31 @@ build/netlist/%.spice: cells/%.sch
 
 # ---------------- benches ----------------
 # the sixteen codes, without the mismatch samples
-convert: netlist build/python.stamp
+convert: netlist layout build/python.stamp
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
 	@grep "^vin" build/signoff/pincyc.sim.convert/spec/convert/$(CORNER)/command.log
 
-bench: netlist build/python.stamp
+# the model at one corner: its block runs, the trim and 200 capacitor-mismatch draws
+model: netlist layout build/python.stamp
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# The typical trim setting is generated: the model bench at tt writes the
+# words and the model they were found on, and a test repeats the search.
+trim-words: netlist layout build/python.stamp
+	-signoff sim $(CONFIG) model --corner tt --out build/signoff/trim-words
+	@test -s build/signoff/trim-words/spec/model/tt/trim_setting.json || { echo "the model bench wrote no trim setting"; exit 1; }
+	cp build/signoff/trim-words/spec/model/tt/trim_setting.json pincyc/typical_trim.json
+
+# The procedure on the transistors at tt, 64 conversions, recorded with its
+# outcome in doc/trim_transistors.txt, a failure too.
+trim-transistors: netlist layout build/python.stamp
+	@mkdir -p build/trim
+	{ cat $(CONFIG); printf '\n[[bench]]\nname    = "trim_transistors"\ncommand = "python3 -m benches.trim_transistors"\ncell    = ["bias", "ref_ladder", "comparator", "dac_ctrl", "ota", "mdac"]\nminutes = 600\n'; } > build/trim/transistors.toml
+	signoff sim build/trim/transistors.toml trim_transistors --corner tt --out build/trim/run > build/trim/run.txt 2>&1; \
+	status=$$?; { echo "make trim-transistors, exit $$status"; cat build/trim/run.txt; \
+	cat build/trim/run/spec/trim_transistors/tt/command.log 2>/dev/null; } > doc/trim_transistors.txt; exit $$status
+
+bench: netlist layout build/python.stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------- tests and sign-off ----------------

@@ -5,8 +5,10 @@ import csv
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from pincyc import correction
+from pincyc import correction, trim
+from pincyc import model as pincyc_model
 
 from . import phases, rig, spice, waves
 
@@ -17,6 +19,10 @@ TAIL = "v(xcore.xmdac.xota_tail)"
 SUMMING = ("v(xcore.xmdac.sump)", "v(xcore.xmdac.sumn)")
 PROBES = ["v(decp)", "v(decm)", "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)",
           "v(outp)", "v(outn)", TAIL, *SUMMING]
+
+# the transistor codes use the words found on the typical model
+SETTING = trim.typical()
+WORDS = (SETTING["trim1"], SETTING["trim2"])
 
 # The run stops once the last decision is read, so the reset clocks at the end
 # of the conversion are left out of the power average, which they would lower.
@@ -42,16 +48,18 @@ def read_inputs(path=INPUTS):
     return [(float(row["vin_v"]), float(row["strobe_ns"])) for row in rows]
 
 
-def deck(vin, strobe_ns, folder, preset, step=spice.STEP_LIMITS[0]):
+def deck(vin, strobe_ns, folder, preset, step=spice.STEP_LIMITS[0], force=None):
+    """One conversion; force = (cycle, decision) drives that cycle's register through FORCE_EN."""
     schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
     stop = stop_ns(schedule)
+    forcing = rig.forced(schedule, *force) if force else ""
     return f"""pincyc convert: one conversion of {vin:+.6f} V
 {rig.includes(folder)}{rig.supplies()}{rig.dc_input(vin)}
 * ---------------- register reset ----------------
 {rig.driven("rstb", [(100, stop + 10)])}
-{rig.phase_sources(schedule)}
+{rig.phase_sources(schedule)}{forcing}
 * ---------------- converter ----------------
-{rig.core_instance()}
+{rig.core_instance(("force_en", "force1", "force0") if force else ("0", "0", "0"))}
 {rig.cmfb_preset(*preset)}
 {rig.transient(stop, step, folder / "convert.dat", PROBES)}"""
 
@@ -77,7 +85,7 @@ def measure(path, vin, strobe_ns, vdd):
     first = -waves.average(time, wave["i(vvdda)"], start, float(schedule.start(2)) * 1e-9)
     whole = -waves.average(time, wave["i(vvdda)"], start, end)
     return {"vin": vin, "strobe_ns": strobe_ns, "decisions": decisions,
-            "code": correction.code(decisions), "ideal": correction.ideal_code(vin),
+            "code": correction.code(decisions, *WORDS), "ideal": correction.ideal_code(vin),
             "power_w": rig.power(wave, time, start, end, vdd, waves.average),
             "ota_first_a": first, "ota_average_a": whole,
             "cm_error_v": waves.common_mode_error(time, wave["v(outp)"], wave["v(outn)"],
@@ -127,6 +135,26 @@ def main():
     print(f"sum_min_mv = {min(r['sum_min_v'] for r in results) * 1e3:.1f}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"ota_current_ratio = {ratio:.4f}")
+
+    # the model's own block runs at this corner; mismatch samples carry no model row
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
+        print(f"model_agreement_lsb = {agreement(base, results, jobs)}")
+
+
+def agreement(base, results, jobs):
+    """Largest difference of the noiseless model's codes from the transistors' on the same inputs."""
+    from . import model as model_bench
+    capacitors = pincyc_model.read_capacitors(Path(spice.netlist()).read_text())
+    found = model_bench.converter(base / "model", spice.header(), capacitors, jobs, noise=False)
+    model_bench.report("tt for the agreement", found, noise=False)
+    vin = [r["vin"] for r in results]
+    codes = found.codes(vin, *WORDS)
+    worst = 0
+    for result, code in zip(results, codes):
+        print(f"vin {result['vin']:+.4f} V  transistors {result['code']:4d}  model {int(code):4d}", file=sys.stderr)
+        worst = max(worst, abs(int(code) - result["code"]))
+    spice.print_cpu("the conversions and the model's block runs")
+    return worst
 
 
 if __name__ == "__main__":

@@ -18,8 +18,8 @@ IBIAS_SHUNT_OHM = 10e6
 COUNTED = {"i(vvdd)": "vdd", "i(vvdda)": "vdd", "i(vvrefp)": REFP_V, "i(vvrefn)": REFN_V, "i(vvcm)": VCM_V}
 
 
-def includes(folder, spice_files=("pincyc_core.spice",)):
-    lines = [f".include {spice.header()}", f".include {spice.netlist()}"]
+def includes(folder, spice_files=("pincyc_core.spice",), header=None):
+    lines = [f".include {header or spice.header()}", f".include {spice.netlist()}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in spice_files]
     return "\n".join(lines) + "\n"
 
@@ -76,15 +76,27 @@ def phase_sources(schedule, names=phases.CONTROLS):
     return "\n".join(lines) + "\n"
 
 
-def core_instance():
+def core_instance(force=("0", "0", "0")):
+    """The converter; force names the nodes of FORCE_EN, FORCE1 and FORCE0."""
     controls = " ".join(name.lower() for name in phases.CONTROLS[10:])
     return ("xcore vdd vdda 0 vinp vinn vrefp vrefn vcm ibias clk strobe\n"
-            "+ rstb 0 0 0 sin orst muxs bs1 bs0 p1 p1b p2 p2b\n"
+            f"+ rstb {' '.join(force)} sin orst muxs bs1 bs0 p1 p1b p2 p2b\n"
             f"+ {controls}\n"
             "+ decp decm outp outn pincyc_core\n"
             "* the register outputs drive the adder\n"
             "cdecp   decp 0 5f\n"
             "cdecm   decm 0 5f\n")
+
+
+def forced(schedule, cycle, decision):
+    """FORCE_EN and the forced bits around the CLK fall that registers one cycle's decision."""
+    if decision not in (-1, 0, 1):
+        raise ValueError(f"forced decision {decision!r} is not -1, 0 or +1")
+    window = [(schedule.start(cycle) + 200, schedule.start(cycle) + schedule.half_ns + 200)]
+    lines = [driven("force_en", window)]
+    lines.append(driven("force1", window if decision > 0 else []))
+    lines.append(driven("force0", window if decision < 0 else []))
+    return "* ---------------- forced decision ----------------\n" + "".join(lines)
 
 
 def power(wave, time, start, end, vdd, average):
@@ -97,6 +109,15 @@ def power(wave, time, start, end, vdd, average):
 
 
 # ---------------------------------------------------------------- CMFB preset
+
+TEMPERATURE_WALK = """* The bias cell has false operating points when cold, so the point is
+* found at 130 C and followed down to the corner's temperature in steps
+* of at most 5 K.
+let corner_temp = $temp
+let steps = ceil((130 - corner_temp)/5) + 1
+let step = (corner_temp - 130)/steps
+let stop = corner_temp + step/10
+dc temp 130 $&stop $&step"""
 
 CMFB_NODE = "xcore.xmdac.cmfb"
 
@@ -129,13 +150,7 @@ bcm     vctrl  0      v = v(vbn) + (v(outp) + v(outn))/2 - v(vcm)
 btemper temper 0      v = temper
 .control
 set num_threads=1
-* The bias cell has false operating points when cold, so the point is
-* found at 130 C and followed down to the corner's temperature.
-let corner_temp = $temp
-let steps = ceil((130 - corner_temp)/5) + 1
-let step = (corner_temp - 130)/steps
-let stop = corner_temp + step/10
-dc temp 130 $&stop $&step
+{TEMPERATURE_WALK}
 let last = length(v(vctrl)) - 1
 let at_temp = v(temper)[last]
 let vctrl_v = v(vctrl)[last]
@@ -178,9 +193,9 @@ def cmfb_preset(vctrl, vocm):
     return (f".ic v({CMFB_NODE})={vctrl:.6f} v(outp)={vocm:.6f} v(outn)={vocm:.6f}\n")
 
 
-def transient(stop_ns, step, data, probes):
+def transient(stop_ns, step, data, probes, print_ns=2):
     """Transient to stop_ns, writing the probes to data as a table."""
-    return f""".tran 2n {stop_ns:.3f}n 0 {step}
+    return f""".tran {print_ns}n {stop_ns:.3f}n 0 {step}
 .control
 set num_threads=1
 set wr_singlescale

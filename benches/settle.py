@@ -77,13 +77,13 @@ def check_stimuli(stimuli=STIMULI, limit=RESIDUE_LIMIT_V):
 
 # ---------------- deck ----------------
 
-def schedule(slow):
-    return phases.Schedule(period_ns=phases.PERIOD_NS * slow, conversions=len(STIMULI), preset=True)
+def schedule(slow, stimuli=STIMULI):
+    return phases.Schedule(period_ns=phases.PERIOD_NS * slow, conversions=len(stimuli), preset=True)
 
 
 def stop_ns(timing):
     """The CLK fall that ends H11 of the last conversion."""
-    return float(timing.start(phases.CLOCKS - 1, len(STIMULI) - 1) + timing.half_ns)
+    return float(timing.start(phases.CLOCKS - 1, timing.conversions - 1) + timing.half_ns)
 
 
 def instant_ns(timing, kind, conversion, cycle):
@@ -122,12 +122,12 @@ def input_sources(timing, stimuli=STIMULI):
     return rig.inputs(*sources)
 
 
-def deck(folder, slow, step=spice.STEP_LIMITS[0]):
-    timing = schedule(slow)
-    selects = dac_selects(timing)
+def deck(folder, slow, step=spice.STEP_LIMITS[0], stimuli=STIMULI, header=None):
+    timing = schedule(slow, stimuli)
+    selects = dac_selects(timing, stimuli)
     controls = " ".join(name.lower() for name in CONTROLS[9:])
     return f"""pincyc mdac_settle: every capacitor set at {1.2 / slow:.3f} MHz
-{rig.includes(folder, ())}{rig.supplies()}{input_sources(timing)}
+{rig.includes(folder, (), header)}{rig.supplies()}{input_sources(timing, stimuli)}
 {rig.phase_sources(timing, CONTROLS)}
 * ---------------- DAC selects ----------------
 {"".join(rig.driven(name, spans) for name, spans in selects.items())}
@@ -148,9 +148,9 @@ xcmpn2 cmpn 0 cap_cmim w=9u l=9u
 
 # ---------------- measurement ----------------
 
-def outputs(path, slow, pairs=MEASURED):
+def outputs(path, slow, pairs=MEASURED, stimuli=STIMULI):
     """Differential output at every measured instant, keyed by (kind, conversion, cycle)."""
-    timing = schedule(slow)
+    timing = schedule(slow, stimuli)
     wave = waves.read_wrdata(path, PROBES)
     difference = wave["v(outp)"] - wave["v(outn)"]
     found = {}

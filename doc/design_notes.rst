@@ -675,3 +675,92 @@ spread from phase to phase, about 55 mV peak to peak at both hot
 corners against 26 mV at tt, is what must come down. Its cause is not
 yet found.
 
+
+4. Failures met while building the model
+========================================
+
+The figures of this section come from ``signoff sim signoff/pincyc.toml
+model --corner tt`` (the model bench, on the flat extraction of the
+drawn MDAC and the schematics of bias, ladder and comparators) unless a
+note says otherwise. Noise figures are .noise estimates.
+
+4.1 Stage fits from the fixed decisions of mdac_settle
+-------------------------------------------------------
+
+The first stage fits took the two conversions of ``mdac_settle``. From
+cycle 2 on, their residues sit at +/-1/6 V with d = +/-1, so the held
+residue and the decision are proportional and slope and DAC step of a
+set cannot be told apart. The model bench now drives its own four
+conversions, which walk the residue round 0.1, 0.2, 0.4 and 0.3 V with
+d = 0, 0, +1, +1, one of them two cycles later than the other, and their
+mirror images. Every set then sees both decisions at two levels and both
+signs. The fitted stages reproduce the 1.2 MHz outputs within 0.05 mV
+for the 16- to 2-unit sets and 1.1 mV for the unit set (cycles 5 to 10),
+which is under 0.1 LSB referred to the input. The settled run is made at
+a clock 2 times slower, where the unit set at quarter bias keeps less
+than 0.01% of its step.
+
+4.2 Hold noise counted with the gain of the residue
+---------------------------------------------------
+
+The first model added the noise of A's sample in the hold phase to the
+held residue, which the next cycle amplifies by 1 + A/B. That noise is
+on A only and reaches the residue with a gain of A/B, so it was counted
+twice in power. With the fix, SNDR at tt on the nominal capacitors rose
+from 56.5 to 57.5 dB. The charge that a piece of B freezes is now the
+noise across B in the amplify configuration, since the piece leaves at
+the end of its last amplify phase, not in hold.
+
+4.3 DNL and SNDR after trim (attempt 1)
+---------------------------------------
+
+At tt, 200 draws give dnl_yield 0.80 against 0.95, an SNDR of 56.67 dB
+at the 5th percentile against 57 dB, and |INL| of 1.36 LSB at the 95th
+percentile (stretch row). The .noise estimates put 437 uV at the output
+of the first amplify phase and 316 uV on A's sample in the following
+hold (16- and 8-unit sets), about 300 uV referred to the input against
+the 210 uV budget. Most of it comes from the OTA's folding sinks and top
+current sources, about 2.8 times the input pair's noise power. The
+noise limits both rows. The trim procedure reads codes that carry about
+0.4 LSB rms of noise, so its 16 pairs a cycle leave the words about
+0.15 LSB apart from run to run, and a word 0.25 LSB off adds 0.25 LSB of
+DNL at the major transitions. Without noise the nominal model reaches
+60.4 dB. The next attempt must lower the OTA's noise: longer and
+narrower folding sinks and top sources, or more current in the pair
+relative to them.
+
+4.4 Routing of the sequencer
+----------------------------
+
+The flow bench runs the kit's stock OpenROAD flow on ``pincyc_seq``
+(about 1,050 cells). With the track pitches of the flow's closing
+settings, placement at 35% and 25% utilisation left one to five Metal2
+and Metal3 spacing violations near the die edge (P2 against VDD), which
+detailed routing did not clear. At 30% utilisation and a placement
+density of 0.45 it routes with no violation (``signoff sim``, flow:
+route_violations 0, setup slack 8.263 ns, hold slack 0.108 ns at the
+fast corner with the 5% derate, 558 s of CPU). A change to the logic
+may bring the violations back.
+
+OpenSTA infers a clock-gating check only where a gated clock reaches a
+register's clock pin, so the phase gates that drive output ports got
+none on the bare netlist. The sign-off timing of the flow bench puts a
+register clock pin on each of the 48 phase-gated outputs of the routed
+netlist, which gives 49 gating checks. Whether every phase gate is
+among them has not been shown: a phase that enters a complex cell
+(an a21o, for example) deep in its logic would not be inferred. The
+flow's own timing repair never sees these checks.
+
+4.5 Phase generator against the bench schedule
+----------------------------------------------
+
+The phases of ``phase_gen`` follow the CLK edges, so P1 rises about
+20 ns after CLK rises and falls about 5 ns after CLK falls, where the
+bench schedule holds P1 5 ns inside each CLK edge. P1E falls 0.3 ns
+after the fall of CLK. The DAC selects are gated by P2, which rises
+about 20 ns after the decision register clocks, so this order is kept.
+STROBE is reset by P2E rather than by CLKB, so it falls 19 to 27 ns
+after the fall of CLK, once the register has taken the comparators'
+outputs; with a CLKB reset it fell only 2 ns after the register's
+clock at ff_cold. The cell has not yet been simulated inside the
+converter.

@@ -303,8 +303,19 @@ schematics of the bias cell, the reference ladder, the comparators and
      - offset sigma 2.76 mV against 0.6 mV; worst code 8 LSB against
        4 LSB, with code offsets from -6.9 to +1.9 LSB (both open)
    * - R6
-     - ``tests/test_correction.py``, a weighted sum of exactly 512.5
-     - 513, with round half to even giving 512
+     - ``tests/test_correction.py``, a weighted sum of exactly 512.5;
+       ``tests/test_model.py``, the model's adder against the correction;
+       ``logic`` (``signoff sim``, tt), every tie and the trim extremes
+       against the SystemVerilog adder
+     - 513, with round half to even giving 512; no difference between
+       the model's adder and the correction; failures 0 over 40,785
+       vectors, among them 39,366 ties
+   * - R7
+     - ``model`` at tt and ss_hot (``signoff sim``), noise terms from
+       .noise estimates of the flat MDAC extraction
+     - 437 and 489 uV at the output of the first amplify phase, about
+       300 uV referred to the input against 210 uV; model_sndr 56.67 dB
+       (tt) and 56.05 dB (ss_hot) against 57 dB (open, design notes 4.3)
    * - R8, R14
      - ``convert`` CPU time of its sixteen conversions, one ngspice thread
        each (CI run)
@@ -343,6 +354,25 @@ schematics of the bias cell, the reference ladder, the comparators and
      - DRC clean and LVS match of the drawn MDAC (169,382 um2, 8.84 pF of
        wiring), planted fault mdac_uncrossed_inputs caught by LVS;
        the converter benches read the MDAC's flat extraction
+   * - R15
+     - ``logic`` and ``flow`` (``signoff sim``)
+     - the set and bias selects load at the fall of P2 and every switch
+       control equals the model's sequencer in all six phase states of
+       every clock; 49 clock-gating checks in the flow with positive
+       slack, not yet shown to cover every phase gate (design notes
+       4.4); the converter run that shows the order needs
+       ``pincyc.spice`` (pending)
+   * - R16, model fault
+     - ``model`` at tt with the planted fault mdac_missing_unit
+       (``signoff sim`` on a patched copy)
+     - LVS of the MDAC still matches; the model reads 4 A against 3 B
+       units in the 4-unit set and dnl_yield falls to 0.000
+   * - R17
+     - ``phase_gen`` at every corner (``signoff sim``, schematic)
+     - STROBE 233.6 to 266.1 ns after CLK, gap 13.3 ns and early lead
+       4.34 ns least, from starved stages on a cascoded mirror of the
+       bias cell, 57 transistors and 6.5 to 8.1 s of CPU a run; not yet
+       inside the converter
    * - R18
      - ``ota_swing`` at every corner (CI run)
      - 70 dB of gain from 0.191 to 0.903 V per side at ss_hot, the

@@ -1,0 +1,22 @@
+// ----------------------------------------------------------------
+// logic_dut.svh : pincyc_seq and the decision register of dac_ctrl
+// ----------------------------------------------------------------
+    wire SIN, ORST, MUXS, BS1, BS0, FORCE_EN, FORCE1, FORCE0, drdy;
+    wire [9:0] dout;
+    wire ACMI0, ASUM0, AOUT0, ADAC0, AHLD0, BCMI0, BSUM0, BOUT0, BHLD0;
+    wire ACMI1, ASUM1, AOUT1, ADAC1, AHLD1, BCMI1, BSUM1, BOUT1, BHLD1;
+    wire ACMI2, ASUM2, AOUT2, ADAC2, AHLD2, BCMI2, BSUM2, BOUT2, BHLD2;
+    wire ACMI3, ASUM3, AOUT3, ADAC3, AHLD3, BCMI3, BSUM3, BOUT3, BHLD3;
+    wire ACMI4, ASUM4, AOUT4, ADAC4, AHLD4, BCMI4, BSUM4, BOUT4, BHLD4;
+
+    pincyc_seq dut (.*);
+
+    // decision register of dac_ctrl: FORCE_EN selects FORCE1 and FORCE0, loaded at the fall of CLK
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            decp <= 1'b0;
+            decm <= 1'b0;
+        end else begin
+            decp <= FORCE_EN ? FORCE1 : up;
+            decm <= FORCE_EN ? FORCE0 : down;
+        end

@@ -1,0 +1,316 @@
+# ----------------------------------------------------------------
+# model.py : behavioural model of the cyclic converter
+# ----------------------------------------------------------------
+import math
+import re
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from . import correction
+
+REFERENCE_V = 0.5
+FULL_SCALE_V = 1.0
+AMPLIFY_CYCLES = correction.DECISIONS - 1
+
+# sub-capacitors of each plate and the last amplify cycle that each one serves
+PIECE_UNITS = (8, 4, 2, 1, 1)
+LAST_AMPLIFY = (1, 2, 3, 4, 10)
+PLATES = ("ap", "an", "bp", "bn")
+
+# set of each amplify cycle, in units, and its pieces
+SETS = (16, 8, 4, 2, 1)
+SET_OF_CYCLE = (16, 8, 4, 2, 1, 1, 1, 1, 1, 1)
+
+# cap_cmim matching of one unit, sigma(dC/C) = 1% / sqrt(area in um2)
+MISMATCH_PCT_UM = 1.0
+
+
+def pieces_of(units):
+    """Pieces in a set: the last ones whose units add up to it."""
+    found, total = [], 0
+    for piece in reversed(range(len(PIECE_UNITS))):
+        if total == units:
+            break
+        found.append(piece)
+        total += PIECE_UNITS[piece]
+    if total != units:
+        raise ValueError(f"no set of {units} units")
+    return sorted(found)
+
+
+# ---------------------------------------------------------------- capacitors
+
+@dataclass
+class Capacitors:
+    """Unit capacitors of every plate and piece, each as its area in um2."""
+    areas: dict = field(default_factory=dict)
+
+    def units(self, plate, piece):
+        return len(self.areas.get((plate, piece), ()))
+
+    def drawn(self, rng, pct_um=MISMATCH_PCT_UM):
+        """Relative capacitance of every unit, one mismatch draw."""
+        found = {}
+        for key, areas in sorted(self.areas.items()):
+            areas = np.asarray(areas, dtype=float)
+            found[key] = 1 + rng.standard_normal(len(areas)) * pct_um / 100 / np.sqrt(areas)
+        return found
+
+    def nominal(self):
+        return {key: np.ones(len(areas)) for key, areas in self.areas.items()}
+
+
+def read_capacitors(text):
+    """Unit cap_cmim devices between the plates of each piece, from a netlist.
+
+    A plate pair is a top net t<plate><piece> and a bottom net b<plate><piece>,
+    as in the MDAC (tap0 and bap0 are A+ of piece 0). Devices on other nets,
+    dummies and the CMFB capacitors among them, are left out.
+    """
+    pattern = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.I)
+    areas = {}
+    for line in text.splitlines():
+        found = pattern.match(line.strip())
+        if not found:
+            continue
+        nets = {found.group(1).lower().split(".")[-1], found.group(2).lower().split(".")[-1]}
+        size = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)u?", found.group(3)))
+        for plate in PLATES:
+            for piece in range(len(PIECE_UNITS)):
+                if nets == {f"t{plate}{piece}", f"b{plate}{piece}"}:
+                    if "w" not in size or "l" not in size:
+                        raise ValueError(f"cap_cmim without w and l: {line.strip()}")
+                    areas.setdefault((plate, piece), []).append(float(size["w"]) * float(size["l"]))
+    if not areas:
+        raise ValueError("the netlist holds no capacitor of the MDAC's plates")
+    return Capacitors(areas)
+
+
+def set_ratio(values, units):
+    """A over B of a set, both sides together: the amplify gain is 1 + A/B."""
+    pieces = pieces_of(units)
+    total_a = sum(float(np.sum(values.get((plate, piece), ()))) for plate in ("ap", "an") for piece in pieces)
+    total_b = sum(float(np.sum(values.get((plate, piece), ()))) for plate in ("bp", "bn") for piece in pieces)
+    if total_b <= 0:
+        raise ValueError(f"the {units}-unit set has no B capacitor")
+    return total_a / total_b
+
+
+# ---------------------------------------------------------------- stages
+
+@dataclass(frozen=True)
+class Stage:
+    """One capacitor set in its own bias state.
+
+    The residue of a cycle, from the held residue h and the decision d, is
+
+        h' = (1 - settling) * gain * ((1 + r) h - r d Vref) + memory * h + offset
+
+    with r = A/B from the capacitors, gain the closed-loop loss of finite OTA
+    gain and parasitic capacitance, settling the share of the step left at
+    the end of the phase, memory the part of the previous output that this
+    leaves, and offset the OTA offset and charge injection together.
+    """
+    units: int
+    ratio: float
+    gain: float
+    settling: float
+    memory: float
+    offset_v: float
+    amplify_noise_v: float = 0.0
+    hold_noise_v: float = 0.0
+    frozen_noise_v: float = 0.0
+
+    # Noise, differential volts rms: the output at the end of amplify, A's
+    # sample of the output at the end of the hold before it, and the charge
+    # that a piece of B freezes when it leaves after this set's last cycle.
+
+    def residue(self, held, decision, ratio=None, reference=REFERENCE_V):
+        r = self.ratio if ratio is None else ratio
+        ideal = (1 + r) * held - r * decision * reference
+        return (1 - self.settling) * self.gain * ideal + self.memory * held + self.offset_v
+
+
+def fit_stage(units, ratio, fast, settled):
+    """A stage from simulated cycles, each (held, decision, next held) at 1.2 MHz and settled.
+
+    The settled cycles give the gain and offset of finite OTA gain, the
+    1.2 MHz cycles the same with incomplete settling.
+    """
+    fast_terms = _linear_fit(fast)
+    settled_terms = _linear_fit(settled)
+    slope, dac, offset = fast_terms
+    settled_dac = settled_terms[1]
+    gain = settled_dac / (ratio * REFERENCE_V)
+    settling = 1 - dac / settled_dac
+    memory = slope - (1 - settling) * gain * (1 + ratio)
+    return Stage(units=units, ratio=ratio, gain=gain, settling=settling, memory=memory, offset_v=offset)
+
+
+def _linear_fit(cycles):
+    """next = slope * held - dac * decision + offset, by least squares."""
+    rows = np.array([[held, -decision, 1.0] for held, decision, _ in cycles], dtype=float)
+    values = np.array([after for _, _, after in cycles], dtype=float)
+    if len(cycles) < 3 or np.linalg.matrix_rank(rows) < 3:
+        raise ValueError(f"{len(cycles)} cycles do not fix slope, DAC step and offset")
+    terms, *_ = np.linalg.lstsq(rows, values, rcond=None)
+    if not np.all(np.isfinite(terms)) or terms[1] <= 0:
+        raise ValueError(f"no usable fit of the cycles: {terms}")
+    return tuple(float(value) for value in terms)
+
+
+# ---------------------------------------------------------------- converter
+
+@dataclass(frozen=True)
+class Converter:
+    """Stages of every set, comparator thresholds and the input sampling noise."""
+    stages: dict
+    capacitors: Capacitors
+    threshold_high_v: float = REFERENCE_V / 4
+    threshold_low_v: float = -REFERENCE_V / 4
+    sampling_noise_v: float = 0.0
+
+    def noiseless(self):
+        quiet = {units: replace(stage, amplify_noise_v=0.0, hold_noise_v=0.0, frozen_noise_v=0.0)
+                 for units, stage in self.stages.items()}
+        return replace(self, stages=quiet, sampling_noise_v=0.0)
+
+    def ratios(self, values):
+        """Stage ratios of a set of capacitor values, scaled as the nominal ones."""
+        nominal = self.capacitors.nominal()
+        return {units: stage.ratio * set_ratio(values, units) / set_ratio(nominal, units)
+                for units, stage in self.stages.items()}
+
+    def decide(self, held):
+        return np.where(held > self.threshold_high_v, 1, np.where(held < self.threshold_low_v, -1, 0))
+
+    def decisions(self, vin, ratios=None, rng=None, force=None):
+        """Eleven decisions for each input; force = (cycle, decision) overrides one cycle."""
+        vin = np.atleast_1d(np.asarray(vin, dtype=float))
+        ratios = ratios or {units: stage.ratio for units, stage in self.stages.items()}
+        noise = rng if rng is not None else None
+
+        def gaussian(sigma):
+            if noise is None or sigma == 0:
+                return 0.0
+            return noise.standard_normal(vin.shape) * sigma
+
+        found = np.zeros((correction.DECISIONS, vin.size), dtype=int)
+        held = vin + gaussian(self.sampling_noise_v)
+
+        # the comparators see VIN itself in S
+        seen = vin
+        for cycle in range(1, correction.DECISIONS + 1):
+            decision = self.decide(seen)
+            if force is not None and force[0] == cycle:
+                decision = np.full(vin.shape, force[1])
+            found[cycle - 1] = decision
+            if cycle == correction.DECISIONS:
+                break
+            stage = self.stages[SET_OF_CYCLE[cycle - 1]]
+            ratio = ratios[stage.units]
+
+            # From cycle 2 on, A holds its own sample of the output, with the
+            # noise of the hold phase, which reaches the residue through A alone.
+            sampled = gaussian(stage.hold_noise_v) if cycle > 1 else 0.0
+            held = stage.residue(held, decision, ratio) + ratio * sampled
+            held = held + gaussian(stage.amplify_noise_v)
+
+            # B's leaving piece freezes the noise it carried
+            if cycle < AMPLIFY_CYCLES and SET_OF_CYCLE[cycle] != stage.units:
+                held = held + gaussian(stage.frozen_noise_v)
+            seen = held
+        return found
+
+    def codes(self, vin, trim1=0, trim2=0, ratios=None, rng=None, force=None):
+        return adder(self.decisions(vin, ratios, rng, force), trim1, trim2)
+
+
+def adder(decisions, trim1=0, trim2=0):
+    """Codes of decision columns, in sixteenths of an LSB so that every sum is exact."""
+    weights = np.array([16 * 2 ** (9 - k) for k in range(1, correction.DECISIONS + 1)], dtype=np.int64)
+    for word in (trim1, trim2):
+        if not (isinstance(word, (int, np.integer)) and correction.TRIM_RANGE[0] <= word <= correction.TRIM_RANGE[1]):
+            raise ValueError(f"trim word {word!r} is not a signed 8-bit integer")
+    weights[0] += trim1
+    weights[1] += trim2
+    total = 16 * correction.MID_CODE + weights @ np.asarray(decisions, dtype=np.int64)
+    return np.clip((total + 8) // 16, 0, correction.TOP_CODE)
+
+
+# ---------------------------------------------------------------- linearity
+
+def transfer(converter, trim1, trim2, ratios, points_per_lsb=16):
+    """Codes of a fine ramp over the full scale, noiseless."""
+    lsb = FULL_SCALE_V / 1024
+    vin = (np.arange(-512 * points_per_lsb, 512 * points_per_lsb) + 0.5) / points_per_lsb * lsb
+    return vin, converter.noiseless().codes(vin, trim1, trim2, ratios)
+
+
+def linearity(codes):
+    """Worst |DNL| and |INL| in LSB from the code histogram of a uniform ramp.
+
+    The end codes are left out, and INL is taken against the line through
+    the first and last transitions.
+    """
+    counts = np.bincount(np.asarray(codes), minlength=1024)[:1024].astype(float)
+    inner = counts[1:-1]
+    if inner.sum() == 0:
+        raise ValueError("the ramp reached no inner code")
+    width = inner.sum() / len(inner)
+    dnl = inner / width - 1
+    edges = np.concatenate(([0.0], np.cumsum(inner)))
+    line = np.linspace(edges[0], edges[-1], len(edges))
+    inl = (edges - line) / width
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+# ---------------------------------------------------------------- spectrum
+
+TONE_POINTS = 4096
+TONE_CYCLES = 409
+SAMPLE_RATE_HZ = 100e3
+TONE_DBFS = -1.0
+
+
+def tone(points=TONE_POINTS, cycles=TONE_CYCLES, dbfs=TONE_DBFS):
+    """A coherent sine at dbfs of the full scale, as differential input volts."""
+    if math.gcd(points, cycles) != 1:
+        raise ValueError(f"{cycles} cycles in {points} points is not coherent")
+    amplitude = FULL_SCALE_V / 2 * 10 ** (dbfs / 20)
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points)
+
+
+def sndr_db(codes, cycles=TONE_CYCLES):
+    """SNDR of a coherent record: the tone's bin against every other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[cycles]
+    rest = spectrum[1:].sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise ValueError("no tone or no error in the record")
+    return 10 * math.log10(signal / rest)
+
+
+# ---------------------------------------------------------------- storage
+
+def to_dict(converter):
+    return {"stages": {str(units): vars(stage).copy() for units, stage in converter.stages.items()},
+            "capacitors": [[plate, piece, areas] for (plate, piece), areas in sorted(converter.capacitors.areas.items())],
+            "threshold_high_v": converter.threshold_high_v, "threshold_low_v": converter.threshold_low_v,
+            "sampling_noise_v": converter.sampling_noise_v}
+
+
+def from_dict(data):
+    try:
+        stages = {int(units): Stage(**terms) for units, terms in data["stages"].items()}
+        capacitors = Capacitors({(plate, int(piece)): list(areas) for plate, piece, areas in data["capacitors"]})
+        found = Converter(stages=stages, capacitors=capacitors, threshold_high_v=float(data["threshold_high_v"]),
+                          threshold_low_v=float(data["threshold_low_v"]),
+                          sampling_noise_v=float(data["sampling_noise_v"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"no converter in the stored parameters ({error!r})") from None
+    if sorted(stages) != sorted(SETS):
+        raise ValueError(f"stored stages {sorted(stages)} are not the sets {SETS}")
+    return found

@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------
+# test_model.py : behavioural model of the converter
+# ----------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pincyc import correction, model
+
+UNIT_AREA = 49.0
+
+
+def capacitors(missing=None):
+    areas = {}
+    for plate in model.PLATES:
+        for piece, units in enumerate(model.PIECE_UNITS):
+            count = units - (1 if missing == (plate, piece) else 0)
+            areas[plate, piece] = [UNIT_AREA] * count
+    return model.Capacitors(areas)
+
+
+def ideal(**changes):
+    caps = capacitors()
+    stages = {units: model.Stage(units=units, ratio=1.0, gain=1.0, settling=0.0, memory=0.0, offset_v=0.0)
+              for units in model.SETS}
+    for units, stage in changes.items():
+        stages[int(units[1:])] = stage
+    return model.Converter(stages=stages, capacitors=caps)
+
+
+def test_ideal_model_decides_as_an_ideal_converter():
+    converter = ideal()
+    vin = np.linspace(-0.49, 0.49, 301)
+    decisions = converter.decisions(vin)
+    assert [list(column) for column in decisions.T] == [correction.ideal_decisions(float(v)) for v in vin]
+    codes = converter.codes(vin)
+    assert max(abs(int(c) - correction.ideal_code(float(v))) for c, v in zip(codes, vin)) <= 1
+
+
+def test_adder_agrees_with_correction_at_ties_and_trims():
+    rng = np.random.default_rng(3)
+    for trim1, trim2 in ((0, 0), (-128, 127), (127, -128), (5, -3)):
+        decisions = rng.integers(-1, 2, size=(correction.DECISIONS, 400))
+        codes = model.adder(decisions, trim1, trim2)
+        expected = [correction.code(list(column), trim1, trim2) for column in decisions.T]
+        assert list(codes) == expected
+    # a sum of exactly .5 rounds up
+    tie = [0] * 9 + [1, 1]
+    assert model.adder(np.array(tie)[:, None])[0] == correction.code(tie) == 513
+
+
+def test_adder_refuses_a_bad_trim_word():
+    with pytest.raises(ValueError):
+        model.adder(np.zeros((11, 1), dtype=int), 128, 0)
+
+
+def test_read_capacitors_counts_units_and_leaves_out_dummies():
+    text = "\n".join([
+        "X0 bbn1 tbn1 cap_cmim l=7u w=7u",
+        "X1 tbn1 bbn1 cap_cmim l=7u w=7u",
+        "X2 VSS VSS cap_cmim l=7u w=7u",
+        "X3 tap0 bap0 cap_cmim l=7u w=6u",
+        "X4 cmfb outp cap_cmim l=7u w=7u",
+    ])
+    caps = model.read_capacitors(text)
+    assert caps.units("bn", 1) == 2
+    assert caps.units("ap", 0) == 1
+    assert caps.areas["ap", 0] == [42.0]
+    assert caps.units("an", 0) == 0
+
+
+def test_read_capacitors_fails_without_plates():
+    with pytest.raises(ValueError):
+        model.read_capacitors("X2 VSS VSS cap_cmim l=7u w=7u\n")
+
+
+def test_missing_unit_changes_the_set_ratio():
+    whole = capacitors().nominal()
+    short = capacitors(missing=("bp", 2)).nominal()
+    assert model.set_ratio(whole, 4) == pytest.approx(1.0)
+    # 8 A units over 7 B units in the 4-unit set
+    assert model.set_ratio(short, 4) == pytest.approx(8 / 7)
+    assert model.set_ratio(short, 16) == pytest.approx(32 / 31)
+    assert model.set_ratio(short, 1) == pytest.approx(1.0)
+
+
+def test_pieces_of_sets():
+    assert model.pieces_of(16) == [0, 1, 2, 3, 4]
+    assert model.pieces_of(4) == [2, 3, 4]
+    assert model.pieces_of(1) == [4]
+    with pytest.raises(ValueError):
+        model.pieces_of(3)
+
+
+def test_fit_stage_recovers_its_terms():
+    true = model.Stage(units=8, ratio=1.0, gain=0.998, settling=0.003, memory=0.002, offset_v=0.0012)
+    settled = model.Stage(units=8, ratio=1.0, gain=0.998, settling=0.0, memory=0.0, offset_v=0.0008)
+    points = [(0.1, 0), (0.2, 0), (0.4, 1), (0.3, 1), (-0.1, 0), (-0.4, -1)]
+    fast = [(h, d, true.residue(h, d)) for h, d in points]
+    slow = [(h, d, settled.residue(h, d)) for h, d in points]
+    found = model.fit_stage(8, 1.0, fast, slow)
+    assert found.gain == pytest.approx(0.998, abs=1e-9)
+    assert found.settling == pytest.approx(0.003, abs=1e-9)
+    assert found.memory == pytest.approx(0.002, abs=1e-9)
+    assert found.offset_v == pytest.approx(0.0012, abs=1e-12)
+
+
+def test_fit_stage_needs_independent_cycles():
+    collinear = [(1 / 6, 1, 0.0), (-1 / 6, -1, 0.0), (1 / 3, 2, 0.0)]
+    with pytest.raises(ValueError):
+        model.fit_stage(1, 1.0, collinear, collinear)
+
+
+def test_gain_error_in_cycle_one_moves_codes_the_right_way():
+    # a first-cycle gain 0.5% high makes the back end see too large a residue
+    converter = ideal(s16=model.Stage(units=16, ratio=1.0, gain=1.005, settling=0.0, memory=0.0, offset_v=0.0))
+    above, below = converter.codes([0.126]), converter.codes([0.124])
+    # d1 = +1 above the transition, 0 below: the residue jumps by a too large step
+    assert above[0] - below[0] < 2
+
+
+def test_linearity_of_an_ideal_ramp_and_of_a_missing_code():
+    vin, codes = model.transfer(ideal(), 0, 0, None)
+    dnl, inl = model.linearity(codes)
+    assert dnl < 0.01 and inl < 0.01
+    broken = np.where(codes == 600, 601, codes)
+    dnl, inl = model.linearity(broken)
+    assert dnl == pytest.approx(1.0, abs=0.01)
+
+
+def test_sndr_of_an_ideal_quantiser_and_coherence():
+    codes = np.array([correction.ideal_code(float(v)) for v in model.tone()])
+    assert model.sndr_db(codes) == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.6)
+    with pytest.raises(ValueError):
+        model.tone(points=4096, cycles=410)
+
+
+def test_noise_lowers_sndr_and_is_seeded():
+    noisy = model.replace(ideal(), sampling_noise_v=300e-6)
+    first = noisy.codes(model.tone(), rng=np.random.default_rng(7))
+    again = noisy.codes(model.tone(), rng=np.random.default_rng(7))
+    assert list(first) == list(again)
+    assert model.sndr_db(first) < model.sndr_db(ideal().codes(model.tone())) - 1
+
+
+def test_forced_decision_overrides_the_comparator():
+    converter = ideal()
+    natural = converter.decisions([0.2])
+    forced = converter.decisions([0.2], force=(1, 0))
+    assert natural[0, 0] == 1 and forced[0, 0] == 0
+    # redundancy: both give the ideal code
+    assert converter.codes([0.2])[0] == converter.codes([0.2], force=(1, 0))[0]

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------
+# test_trim.py : tester procedure for the trim words
+# ----------------------------------------------------------------
+import numpy as np
+import pytest
+
+from pincyc import model, trim
+from test_model import ideal
+
+
+def on_model(converter):
+    def convert(vin, force, trim1, trim2):
+        return int(converter.codes([vin], trim1, trim2, force=force)[0])
+    return convert
+
+
+def stage(units, ratio):
+    return model.Stage(units=units, ratio=ratio, gain=1.0, settling=0.0, memory=0.0, offset_v=0.0)
+
+
+def test_ideal_converter_needs_no_trim():
+    assert trim.find_words(on_model(ideal())) == (0, 0, 64)
+
+
+@pytest.mark.parametrize("error1, error2", [(0.004, -0.006), (-0.006, 0.004)])
+def test_words_follow_the_weight_errors(error1, error2):
+    # A ratio A/B of 1 + e moves a cycle's DAC step by e Vref, so its weight
+    # by 256 e or 128 e LSB. Cycle 1 is weighed by the back end of cycle 2,
+    # whose gain is 1 + e2/2, which adds 128 e2.
+    converter = ideal(s16=stage(16, 1 + error1), s8=stage(8, 1 + error2))
+    trim1, trim2, used = trim.find_words(on_model(converter))
+    assert used <= trim.LIMIT
+    assert trim1 == pytest.approx(16 * (256 * error1 + 128 * error2), abs=6)
+    assert trim2 == pytest.approx(16 * 128 * error2, abs=3)
+    untrimmed = model.linearity(model.transfer(converter, 0, 0, None)[1])[0]
+    trimmed = model.linearity(model.transfer(converter, trim1, trim2, None)[1])[0]
+    assert untrimmed > 0.9 and trimmed < 0.4
+
+
+def test_words_outside_the_range_fail():
+    converter = ideal(s16=stage(16, 1.1))
+    with pytest.raises(trim.TrimError):
+        trim.find_words(on_model(converter))
+
+
+def test_a_converter_that_gives_no_code_fails():
+    with pytest.raises(trim.TrimError):
+        trim.find_words(lambda vin, force, trim1, trim2: None)
+
+
+def test_word_rounds_halves_up():
+    assert trim.word(1 / 32) == 1
+    assert trim.word(-1 / 32) == 0
+
+
+def test_typical_setting_matches_a_fresh_search():
+    setting = trim.typical()
+    assert "make trim-words" in setting["generator"]
+    converter = model.from_dict(setting["model"])
+    fresh = trim.find_words(trim.on_model(converter, None, np.random.default_rng(setting["noise_seed"])))
+    assert fresh[:2] == (setting["trim1"], setting["trim2"])
+
+
+def test_garbled_setting_fails(tmp_path):
+    path = tmp_path / "setting.json"
+    path.write_text('{"trim1": 300, "trim2": 0}')
+    with pytest.raises(trim.TrimError):
+        trim.typical(path)
+    path.write_text("not json")
+    with pytest.raises(trim.TrimError):
+        trim.typical(path)
+    with pytest.raises(trim.TrimError):
+        trim.typical(tmp_path / "missing.json")

@@ -60,8 +60,10 @@ The converter is built as follows. Leaf blocks are xschem schematics in
 | `layout/mdac.tcl` | Magic | the MDAC: array over the switch bank, OTA beside it, plate channel and port field |
 | `layout/rows.tcl` | Magic | drawing procedures shared by the OTA and the switch bank |
 
-The sequencer, the phase generator and the adder in logic come in a
-later step. Until then the benches drive the phases from a schedule
+The phase generator (`cells/phase_gen.sch`) is built and has its own
+bench, but the converter does not use it yet. The sequencer and the
+adder in logic come in a later step. Until then the benches drive the
+phases from a schedule
 (`benches/phases.py`) through 100 ohm with 1 ns edges straight into the
 IP's own gates, and the code is formed in Python
 (`pincyc/correction.py`). The MDAC is drawn as one cell that places
@@ -86,7 +88,7 @@ what the bench simulates: "MDAC extracted" is the flat extraction of
 the drawn MDAC with the schematics of the bias cell, the reference
 ladder, the comparators and `dac_ctrl`, and `ota_loop` reads the
 separate extractions of the OTA, the switch bank and the capacitor
-array. None comes from the model, which does not exist yet. The corner
+array. None comes from the model. The corner
 given is the worst of tt, ss_cold, ss_hot and ff_cold, or the only one
 where the row is set. Rows that are not met stand in `signoff/pending`
 with their reason.
@@ -108,7 +110,27 @@ with their reason.
 | ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.903 V | met | OTA extracted |
 | ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.76 mV | open | OTA extracted |
 
-The rows of the model, the logic and the flow are not measured yet.
+The model, its trim and the phase generator were added after that CI
+run. Their figures below come from single-corner runs of `signoff sim
+signoff/pincyc.toml` on the same netlists (the bench and corner are
+named), not from a whole CI run. The model takes every parameter from
+block runs of the flat MDAC extraction and the schematic comparators
+made in the same run, and its noise terms are .noise estimates.
+
+| row | limit | bench | corner | figure | state | source |
+|---|---|---|---|---|---|---|
+| model_agreement | 1 LSB | convert | tt | 1 LSB (14 of 16 codes equal) | met | model against MDAC extracted |
+| model_dnl | 95% of draws | model | tt, ss_hot | 80% (tt), 82% (ss_hot) | open | model |
+| model_sndr | 57 dB | model | tt, ss_hot | 56.67 dB (tt), 56.05 dB (ss_hot) | open | model |
+| model_inl (stretch) | 1 LSB | model | tt, ss_hot | 1.36 LSB (tt), 1.09 LSB (ss_hot) | missed | model |
+| strobe_early, strobe_late (own) | 150 to 355 ns | phase_gen | every corner | 233.6 ns (ff_cold) to 266.1 ns (ss_cold) | met | schematic |
+| phase_gap (own) | 10 ns | phase_gen | ff_cold | 13.3 ns | met | schematic |
+| early_lead (own) | 3 ns | phase_gen | ff_cold | 4.34 ns | met | schematic |
+
+With the words found on the typical model (trim1 = -10, trim2 = -2, in
+`pincyc/typical_trim.json`) every code of `convert` at tt lies within
+1 LSB of ideal (`signoff sim`, tt). The rows of the logic and the flow
+are not measured yet.
 The drawn MDAC and OTA are clean in DRC and match their schematics in
 LVS in `signoff/mdac.toml` and `signoff/ota.toml`. The MDAC covers
 169,382 um2 with 8.84 pF of extracted wiring, of which 6.27 pF lie in
@@ -126,8 +148,9 @@ fast and hot with 1.08 V, 31.6 mV against 30 mV, which stands in
 The sixteen codes at tt from the same run follow. Half of the inputs
 are decided with the strobe 150 ns after the rise of CLK, the other half
 with it at 355 ns. The codes above mid-scale sit 1 to 2 LSB high, a
-gain error of the first cycles that the trim words are meant to take
-out once the adder is built.
+gain error of the first cycles. These codes were formed without trim
+words; the correction now applies the typical words, as the next table
+says.
 
 | input (V) | strobe (ns) | code | ideal |
 |---|---|---|---|
@@ -187,6 +210,19 @@ Run the tests:
 
 `.ci/run` installs what it needs, builds the netlists, runs the tests
 and runs `signoff run` on every configuration in `signoff/`.
+
+Run the model bench at one corner (its block runs, the trim procedure
+and 200 capacitor-mismatch draws), write the typical trim setting from
+the model at tt, or run the trim procedure on the transistors at tt and
+record the outcome in `doc/trim_transistors.txt`:
+
+    make model CORNER=ss_hot
+    make trim-words
+    make trim-transistors
+
+The model, the trim procedure and the correction are the Python package
+`pincyc`, which imports nothing from the benches. The bench harness (run
+folders, deck writers and waveform readers) is the package `benches`.
 
 The crossing corners run outside CI and rewrite `doc/crossings.txt`:
 
