@@ -764,3 +764,16 @@ after the fall of CLK, once the register has taken the comparators'
 outputs; with a CLKB reset it fell only 2 ns after the register's
 clock at ff_cold. The cell has not yet been simulated inside the
 converter.
+
+4.6 Trim words on the transistors
+---------------------------------
+
+``make trim-transistors`` ran the procedure on the transistors at tt
+(64 conversions, 7,480 s of CPU, record in ``doc/trim_transistors.txt``)
+and found trim1 = 0 and trim2 = +3, where the typical model gave -10
+and -2. The model's search runs with its seeded noise, about 0.4 LSB rms
+in each code, and from run to run its words scatter by about 6 steps of
+1/16 LSB (design notes 4.3); the transistor benches have no noise. The
+remaining difference, about 0.3 LSB on each weight, is not explained
+yet. The transistor rows use the typical model's words as the
+specification asks, and with them every code at tt lies within 1 LSB.
