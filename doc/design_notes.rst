@@ -714,7 +714,8 @@ the end of its last amplify phase, not in hold.
 4.3 DNL and SNDR after trim (attempt 1)
 ---------------------------------------
 
-At tt, 200 draws give dnl_yield 0.80 against 0.95, an SNDR of 56.67 dB
+At tt (model bench, model with parameters from the flat MDAC
+extraction), 200 draws give dnl_yield 0.80 against 0.95, an SNDR of 56.67 dB
 at the 5th percentile against 57 dB, and |INL| of 1.36 LSB at the 95th
 percentile (stretch row). The .noise estimates put 437 uV at the output
 of the first amplify phase and 316 uV on A's sample in the following
@@ -754,7 +755,9 @@ flow's own timing repair never sees these checks.
 4.5 Phase generator against the bench schedule
 ----------------------------------------------
 
-The phases of ``phase_gen`` follow the CLK edges, so P1 rises about
+The figures of this note come from ``signoff sim`` of the ``phase_gen``
+bench at tt, ss_cold, ss_hot and ff_cold, on the schematic. The phases
+of ``phase_gen`` follow the CLK edges, so P1 rises about
 20 ns after CLK rises and falls about 5 ns after CLK falls, where the
 bench schedule holds P1 5 ns inside each CLK edge. P1E falls 0.3 ns
 after the fall of CLK. The DAC selects are gated by P2, which rises
@@ -769,7 +772,8 @@ converter.
 ---------------------------------
 
 ``make trim-transistors`` ran the procedure on the transistors at tt
-(64 conversions, 7,480 s of CPU, record in ``doc/trim_transistors.txt``)
+(the flat MDAC extraction with schematic bias, ladder, comparators and
+``dac_ctrl``; 64 conversions, 7,480 s of CPU, record in ``doc/trim_transistors.txt``)
 and found trim1 = 0 and trim2 = +3, where the typical model gave -10
 and -2. The model's search runs with its seeded noise, about 0.4 LSB rms
 in each code, and from run to run its words scatter by about 6 steps of
@@ -777,3 +781,32 @@ in each code, and from run to run its words scatter by about 6 steps of
 remaining difference, about 0.3 LSB on each weight, is not explained
 yet. The transistor rows use the typical model's words as the
 specification asks, and with them every code at tt lies within 1 LSB.
+
+4.7 Trim inputs on a regular grid
+---------------------------------
+
+The first trim procedure placed its inputs 8 mV apart around each
+transition, the same offsets for both transitions. On models with only
+a ratio error in cycle 1 or 2 and no noise, the words came out up to 6
+steps of 1/16 LSB from the weight error, because the rounding of the
+code and the quantisation of the last cycle fell at nearly the same
+place in every pair. The inputs now step by 8 1/8 LSB and the two
+transitions sit a further 1/16 LSB apart, so the sixteen pairs of a
+cycle cover every sixteenth of an LSB. ``tests/test_trim.py`` holds the
+words within 6 and 3 steps of the expected ones and the trimmed DNL
+under 0.4 LSB.
+
+4.8 Planted model fault not judged
+----------------------------------
+
+The first whole CI run with the model (``.ci/run`` on a clean clone of
+the landing's third commit) failed in the faults check: the planted
+fault ``mdac_missing_unit`` aims at ``model_dnl``, which already fails
+without the fault, so signoff cannot tell whether the fault is caught.
+The fault stands in ``signoff/pending`` until model_dnl is met. On a
+patched copy the model bench at tt gave dnl_yield 0.000 against 0.80
+without the fault, and LVS of the MDAC still matched. ``make
+trim-words`` had a similar slip: ``signoff sim`` exits non-zero when a
+row is missed, which stopped the target before it copied the setting,
+so the target now checks for the written setting instead of the exit
+status.

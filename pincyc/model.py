@@ -189,12 +189,11 @@ class Converter:
         """Eleven decisions for each input; force = (cycle, decision) overrides one cycle."""
         vin = np.atleast_1d(np.asarray(vin, dtype=float))
         ratios = ratios or {units: stage.ratio for units, stage in self.stages.items()}
-        noise = rng if rng is not None else None
 
         def gaussian(sigma):
-            if noise is None or sigma == 0:
+            if rng is None or sigma == 0:
                 return 0.0
-            return noise.standard_normal(vin.shape) * sigma
+            return rng.standard_normal(vin.shape) * sigma
 
         found = np.zeros((correction.DECISIONS, vin.size), dtype=int)
         held = vin + gaussian(self.sampling_noise_v)

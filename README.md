@@ -129,7 +129,7 @@ made in the same run, and its noise terms are .noise estimates.
 
 With the words found on the typical model (trim1 = -10, trim2 = -2, in
 `pincyc/typical_trim.json`) every code of `convert` at tt lies within
-1 LSB of ideal (`signoff sim`, tt). The rows of the logic and the flow
+1 LSB of ideal (`signoff sim`, tt, MDAC extracted). The rows of the logic and the flow
 are not measured yet.
 The drawn MDAC and OTA are clean in DRC and match their schematics in
 LVS in `signoff/mdac.toml` and `signoff/ota.toml`. The MDAC covers
