@@ -800,7 +800,7 @@ under 0.4 LSB.
 ----------------------------------
 
 The first whole CI run with the model (``.ci/run`` on a clean clone of
-the landing's third commit) failed in the faults check: the planted
+the landing's fourth commit) failed in the faults check: the planted
 fault ``mdac_missing_unit`` aims at ``model_dnl``, which already fails
 without the fault, so signoff cannot tell whether the fault is caught.
 The fault stands in ``signoff/pending`` until model_dnl is met. On a
