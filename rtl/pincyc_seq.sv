@@ -8,8 +8,8 @@ module pincyc_seq (
     input  logic              p1e,
     input  logic              p2,
     input  logic              p2e,
-    input  logic              decp,
-    input  logic              decm,
+    input  logic              up,
+    input  logic              dn,
     input  logic signed [7:0] trim1,
     input  logic signed [7:0] trim2,
     input  logic        [3:0] tmode,
@@ -23,9 +23,11 @@ module pincyc_seq (
     output logic              ACMI2, ASUM2, AOUT2, ADAC2, AHLD2, BCMI2, BSUM2, BOUT2, BHLD2,
     output logic              ACMI3, ASUM3, AOUT3, ADAC3, AHLD3, BCMI3, BSUM3, BOUT3, BHLD3,
     output logic              ACMI4, ASUM4, AOUT4, ADAC4, AHLD4, BCMI4, BSUM4, BOUT4, BHLD4,
-    output logic              FORCE_EN,
-    output logic              FORCE1,
-    output logic              FORCE0,
+    output logic              DECP,
+    output logic              DECM,
+    output logic              DACP,
+    output logic              DACN,
+    output logic              DACZ,
     output logic        [9:0] dout,
     output logic              drdy
 );
@@ -216,6 +218,7 @@ module pincyc_seq (
     logic              [3:0] mode_q, mode_next;
     logic signed       [7:0] trim1_q, trim2_q;
     logic                    force_next;
+    logic                    force_en, force1, force0;
 
     assign mode_next  = (clock_next == 4'd1) ? tmode : mode_q;
     assign force_next = (clock_next == 4'd1 && mode_next[3:2] == 2'd1)
@@ -226,19 +229,37 @@ module pincyc_seq (
             mode_q   <= '0;
             trim1_q  <= '0;
             trim2_q  <= '0;
-            FORCE_EN <= 1'b0;
-            FORCE1   <= 1'b0;
-            FORCE0   <= 1'b0;
+            force_en <= 1'b0;
+            force1   <= 1'b0;
+            force0   <= 1'b0;
         end else begin
             mode_q   <= mode_next;
             if (clock_next == 4'd1) begin
                 trim1_q <= trim1;
                 trim2_q <= trim2;
             end
-            FORCE_EN <= force_next;
-            FORCE1   <= force_next && mode_next[1:0] == 2'b01;
-            FORCE0   <= force_next && mode_next[1:0] == 2'b11;
+            force_en <= force_next;
+            force1   <= force_next && mode_next[1:0] == 2'b01;
+            force0   <= force_next && mode_next[1:0] == 2'b11;
         end
+
+    // ---------------------------------------------------------------- decision register
+    // The comparators are read at the fall of CLK, 60 ns or more after the latest strobe. One
+    // register feeds the DAC selects and the adder, so the two never see different decisions.
+    // A comparator still unresolved then reads as its inner level, which gives dk = 0.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) begin
+            DECP <= 1'b0;
+            DECM <= 1'b0;
+        end else begin
+            DECP <= force_en ? force1 : up;
+            DECM <= force_en ? force0 : dn;
+        end
+
+    // DAC selects inside P2; both bits set selects VCM
+    assign DACP = p2 & DECP & !DECM;
+    assign DACN = p2 & DECM & !DECP;
+    assign DACZ = !(DACP | DACN);
 
     // ---------------------------------------------------------------- redundancy adder
     // The sum is kept in 1/16 LSB, so W1 = 4096 + trim1 and W2 = 2048 + trim2. Each decision is
@@ -262,8 +283,8 @@ module pincyc_seq (
             done_q <= 1'b0;
         end else begin
             if (clock_q >= 4'd1 && clock_q <= 4'(DECISIONS))
-                sum_q <= (decp & !decm) ? sum_base + weight
-                       : (decm & !decp) ? sum_base - weight
+                sum_q <= (DECP & !DECM) ? sum_base + weight
+                       : (DECM & !DECP) ? sum_base - weight
                        :                  sum_base;
             done_q <= run && clock_q == 4'(DECISIONS);
         end
