@@ -11,7 +11,7 @@ CORNER     ?= tt
 LAYOUTS    := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(filter-out layout/rows.tcl,$(wildcard layout/*.tcl))))))
 MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist layout convert bench model trim-words trim-transistors test signoff clean
+.PHONY: netlist layout cosim convert bench model trim-words trim-transistors test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,22 @@ build/python.stamp: requirements.txt
 	@mkdir -p build
 	python3 -m pip install -q -r requirements.txt
 	@touch $@
+
+# ---------------- logic through d_cosim ----------------
+# ngspice's vlnggen script builds pincyc_seq with Verilator as a shared library, and the
+# model line of d_cosim names that library by its absolute path for every run folder.
+COSIM := build/verilator/pincyc_cosim.so build/verilator/pincyc_cosim.spice
+
+cosim: $(COSIM)
+
+build/verilator/pincyc_cosim.so: rtl/pincyc_cosim.v rtl/pincyc_seq.sv
+	@rm -rf build/verilator/work && mkdir -p build/verilator/work
+	cd build/verilator/work && ngspice -b vlnggen $(abspath rtl/pincyc_cosim.v) $(abspath rtl/pincyc_seq.sv) >../vlnggen.log 2>&1
+	@test -s build/verilator/work/pincyc_cosim.so || { echo "vlnggen built no library, see build/verilator/vlnggen.log"; exit 1; }
+	cp build/verilator/work/pincyc_cosim.so $@
+
+build/verilator/pincyc_cosim.spice: build/verilator/pincyc_cosim.so
+	echo '.model pincyc_seq_cosim d_cosim simulation="$(abspath $<)" delay=100p' >$@
 
 # ---------------- layout ----------------
 layout: $(LAYOUTS)
@@ -46,7 +62,7 @@ build/netlist/%.spice: cells/%.sch
 
 # ---------------- benches ----------------
 # the sixteen codes, without the mismatch samples
-convert: netlist layout build/python.stamp
+convert: netlist layout cosim build/python.stamp
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
 	@grep "^vin" build/signoff/pincyc.sim.convert/spec/convert/$(CORNER)/command.log
 
@@ -63,21 +79,21 @@ trim-words: netlist layout build/python.stamp
 
 # The procedure on the transistors at tt, 64 conversions, recorded with its
 # outcome in doc/trim_transistors.txt, a failure too.
-trim-transistors: netlist layout build/python.stamp
+trim-transistors: netlist layout cosim build/python.stamp
 	@mkdir -p build/trim
-	{ cat $(CONFIG); printf '\n[[bench]]\nname    = "trim_transistors"\ncommand = "python3 -m benches.trim_transistors"\ncell    = ["bias", "ref_ladder", "comparator", "dac_ctrl", "ota", "mdac"]\nminutes = 600\n'; } > build/trim/transistors.toml
+	{ cat $(CONFIG); printf '\n[[bench]]\nname    = "trim_transistors"\ncommand = "python3 -m benches.trim_transistors"\ncell    = ["bias", "ref_ladder", "comparator", "phase_gen", "ota", "mdac"]\nminutes = 600\n'; } > build/trim/transistors.toml
 	signoff sim build/trim/transistors.toml trim_transistors --corner tt --out build/trim/run > build/trim/run.txt 2>&1; \
 	status=$$?; { echo "make trim-transistors, exit $$status"; cat build/trim/run.txt; \
 	cat build/trim/run/spec/trim_transistors/tt/command.log 2>/dev/null; } > doc/trim_transistors.txt; exit $$status
 
-bench: netlist layout build/python.stamp
+bench: netlist layout cosim build/python.stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ---------------- tests and sign-off ----------------
-test: netlist build/python.stamp
+test: netlist cosim build/python.stamp
 	python3 -m pytest -q tests
 
-signoff: netlist layout build/python.stamp
+signoff: netlist layout cosim build/python.stamp
 	signoff run $(CONFIG)
 
 clean:

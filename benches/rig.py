@@ -18,9 +18,16 @@ IBIAS_SHUNT_OHM = 10e6
 COUNTED = {"i(vvdd)": "vdd", "i(vvdda)": "vdd", "i(vvrefp)": REFP_V, "i(vvrefn)": REFN_V, "i(vvcm)": VCM_V}
 
 
-def includes(folder, spice_files=("pincyc_core.spice",), header=None):
+COSIM_MODEL = ROOT / "build" / "verilator" / "pincyc_cosim.spice"
+
+
+def includes(folder, spice_files=("pincyc_core.spice", "pincyc.spice"), header=None):
     lines = [f".include {header or spice.header()}", f".include {spice.netlist()}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in spice_files]
+    if "pincyc.spice" in spice_files:
+        if not COSIM_MODEL.is_file():
+            raise spice.SpiceError(f"{COSIM_MODEL} is missing; make cosim builds it")
+        lines.append(f".include {COSIM_MODEL}")
     return "\n".join(lines) + "\n"
 
 
@@ -67,36 +74,59 @@ def driven(node, spans):
 
 
 def phase_sources(schedule, names=phases.CONTROLS):
-    """Bench phases of a schedule, and CLK through 50 ohm."""
+    """Bench phases of a schedule, and CLK through 50 ohm, for the MDAC's block runs."""
     windows = schedule.windows()
     lines = ["* ---------------- bench phases ----------------"]
     lines += [driven(name.lower(), windows[name]) for name in names]
-    lines.append(f"vclk clk_s 0 pwl({phases.pwl(schedule.clock_windows())})")
-    lines.append("rclk clk_s clk 50")
+    return "\n".join(lines) + "\n" + clock_source(schedule)
+
+
+def clock_source(schedule):
+    """CLK through 50 ohm with 1 ns edges, the only timing the macro is given."""
+    return (f"vclk clk_s 0 pwl({phases.pwl(schedule.clock_windows())})\n"
+            "rclk clk_s clk 50\n")
+
+
+# RSTB is held low from time zero and released before the first fall of P2; the reset
+# synchroniser then starts clock 1 at the fourth rise of CLK.
+RELEASE_NS = 100
+RESET_CLOCKS = 3
+
+
+def reset_source(stop_ns, release_ns=RELEASE_NS):
+    return driven("rstb", [(release_ns, stop_ns + 10)])
+
+
+def word_bits(value, bits):
+    """Two's complement bits of a word, MSB first."""
+    if not -(1 << (bits - 1)) <= value < (1 << bits):
+        raise ValueError(f"{value} does not fit {bits} bits")
+    return [(value >> k) & 1 for k in reversed(range(bits))]
+
+
+def tmode_of(force):
+    """tmode word of a forced (cycle, decision), or 0."""
+    if force is None:
+        return 0
+    cycle, decision = force
+    if cycle not in (1, 2) or decision not in (-1, 0, 1):
+        raise ValueError(f"cannot force cycle {cycle} to {decision!r}")
+    return cycle << 2 | {1: 0b01, 0: 0b10, -1: 0b11}[decision]
+
+
+DOUT = [f"dout{k}" for k in range(9, -1, -1)]
+
+
+def macro_instance(trim1=0, trim2=0, force=None):
+    """The macro with its trim words and tmode tied to the rails, and its pads loaded."""
+    ties = ["vdd" if bit else "0" for bit in
+            word_bits(trim1, 8) + word_bits(trim2, 8) + word_bits(tmode_of(force), 4)]
+    lines = ["xpincyc vdd vdda 0 vinp vinn vrefp vrefn vcm ibias clk rstb",
+             f"+ {' '.join(ties)}",
+             f"+ {' '.join(DOUT)} drdy pincyc",
+             "* output pads"]
+    lines += [f"c{name} {name} 0 10f" for name in DOUT + ["drdy"]]
     return "\n".join(lines) + "\n"
-
-
-def core_instance(force=("0", "0", "0")):
-    """The converter; force names the nodes of FORCE_EN, FORCE1 and FORCE0."""
-    controls = " ".join(name.lower() for name in phases.CONTROLS[10:])
-    return ("xcore vdd vdda 0 vinp vinn vrefp vrefn vcm ibias clk strobe\n"
-            f"+ rstb {' '.join(force)} sin orst muxs bs1 bs0 p1 p1b p2 p2b\n"
-            f"+ {controls}\n"
-            "+ decp decm outp outn pincyc_core\n"
-            "* the register outputs drive the adder\n"
-            "cdecp   decp 0 5f\n"
-            "cdecm   decm 0 5f\n")
-
-
-def forced(schedule, cycle, decision):
-    """FORCE_EN and the forced bits around the CLK fall that registers one cycle's decision."""
-    if decision not in (-1, 0, 1):
-        raise ValueError(f"forced decision {decision!r} is not -1, 0 or +1")
-    window = [(schedule.start(cycle) + 200, schedule.start(cycle) + schedule.half_ns + 200)]
-    lines = [driven("force_en", window)]
-    lines.append(driven("force1", window if decision > 0 else []))
-    lines.append(driven("force0", window if decision < 0 else []))
-    return "* ---------------- forced decision ----------------\n" + "".join(lines)
 
 
 def power(wave, time, start, end, vdd, average):
@@ -119,7 +149,7 @@ let step = (corner_temp - 130)/steps
 let stop = corner_temp + step/10
 dc temp 130 $&stop $&step"""
 
-CMFB_NODE = "xcore.xmdac.cmfb"
+CMFB_NODE = "xpincyc.xcore.xmdac.cmfb"
 
 
 def cmfb_deck(folder):
@@ -190,18 +220,25 @@ def balanced_cmfb(folder):
 
 
 def cmfb_preset(vctrl, vocm):
-    return (f".ic v({CMFB_NODE})={vctrl:.6f} v(outp)={vocm:.6f} v(outn)={vocm:.6f}\n")
+    return (f".ic v({CMFB_NODE})={vctrl:.6f} v(xpincyc.outp)={vocm:.6f} v(xpincyc.outn)={vocm:.6f}\n")
 
 
 def transient(stop_ns, step, data, probes, print_ns=2):
-    """Transient to stop_ns, writing the probes to data as a table."""
-    return f""".tran {print_ns}n {stop_ns:.3f}n 0 {step}
+    """Transient to stop_ns, writing the probes to data as a table.
+
+    ngspice drops trtol to 1 once a deck holds XSPICE devices; the bridges of the
+    macro carry only logic levels, so trtol keeps its default of 7 as in the runs
+    with bench phases.
+    """
+    return f""".option xtrtol=7
+.tran {print_ns}n {stop_ns:.3f}n 0 {step}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {' '.join(probes)}
 run
+rusage all
 wrdata {data} {' '.join(probes)}
 .endc
 .end

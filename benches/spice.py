@@ -61,14 +61,17 @@ def with_option(text, option):
     return f"{head}\n.option {option}{tran}{tail}"
 
 
-def run_steps(write_deck, deck, log, outputs):
-    """Run with each step limit in turn until one completes; the attempts are counted, not timed."""
+def run_steps(write_deck, deck, log, outputs, costs=None):
+    """Run with each step limit in turn until one completes; the attempts are counted, not timed.
+
+    costs, where given, gains the CPU seconds of every attempt.
+    """
     attempts = [(limit, None) for limit in STEP_LIMITS] + [(STEP_LIMITS[-1], LAST_OPTION)]
     for attempt, (limit, option) in enumerate(attempts, 1):
         text = write_deck(limit)
         Path(deck).write_text(with_option(text, option) if option else text)
         try:
-            run(deck, log, outputs)
+            run(deck, log, outputs, costs)
             return attempt
         except StepError:
             # ngspice's own words would void the run when signoff reads this output
@@ -77,10 +80,17 @@ def run_steps(write_deck, deck, log, outputs):
     raise SpiceError(f"{deck}: no step limit of {STEP_LIMITS}, nor {LAST_OPTION}, let ngspice finish")
 
 
-def run(deck, log, outputs):
+def run(deck, log, outputs, costs=None):
     """One ngspice run on one thread; a non-zero exit, an error line or a missing output fails."""
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=Path(deck).parent,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=Path(deck).parent,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    stderr = process.stderr.read()
+    process.stderr.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if costs is not None:
+        costs.append(usage.ru_utime + usage.ru_stime)
+    result = subprocess.CompletedProcess(process.args, process.returncode, None, stderr)
     text = Path(log).read_text(errors="replace") if Path(log).exists() else ""
     small = [line for line in text.splitlines() if "timestep too small" in line.lower()]
     if small:
@@ -91,6 +101,22 @@ def run(deck, log, outputs):
     for path in outputs:
         if not Path(path).is_file() or Path(path).stat().st_size == 0:
             raise SpiceError(f"{deck}: ngspice wrote no {path}")
+
+
+COUNTS = {"timepoints": "Transient timepoints", "rejected": "Rejected timepoints",
+          "iterations": "Transient iterations"}
+
+
+def counts(log):
+    """Time points, rejected points and iterations of a transient, from rusage all in its log."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
+    found = {}
+    for key, label in COUNTS.items():
+        lines = re.findall(rf"^{label} = (\d+)\s*$", text, re.M)
+        if len(lines) != 1:
+            raise SpiceError(f"{log}: {len(lines)} lines of '{label}', not one")
+        found[key] = int(lines[0])
+    return found
 
 
 def main(function, bench):

@@ -98,3 +98,56 @@ def code_offset(codes, ideal):
     if not codes or len(codes) != len(ideal):
         raise ValueError(f"{len(codes)} codes against {len(ideal)} ideal codes")
     return sum(a - b for a, b in zip(codes, ideal)) / len(codes)
+
+
+# ---------------------------------------------------------------- control edges
+
+def crossings(time, value, threshold):
+    """Rising and falling crossings of a threshold, each interpolated between time points."""
+    above = value > threshold
+    found = {"rise": [], "fall": []}
+    for k in np.flatnonzero(above[1:] != above[:-1]):
+        t = time[k] + (threshold - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k])
+        found["rise" if above[k + 1] else "fall"].append(float(t))
+    return found
+
+
+def pulses(time, value, threshold):
+    """High intervals that start and end inside the waveform."""
+    edges = crossings(time, value, threshold)
+    found = []
+    for start in edges["rise"]:
+        ends = [t for t in edges["fall"] if t > start]
+        if ends:
+            found.append((start, ends[0]))
+    return found
+
+
+def least_lead(summing_falls, top_falls):
+    """Least lead of a summing-node switch's opening over its top-plate switch's, in s.
+
+    Each opening of a top-plate switch is paired with the nearest opening of its
+    summing-node switch; a summing-node switch that opens later gives a negative lead.
+    """
+    if not top_falls:
+        raise WaveError("no top-plate switch opened")
+    if not summing_falls:
+        raise WaveError("no summing-node switch opened")
+    leads = []
+    for top in top_falls:
+        nearest = min(summing_falls, key=lambda t: abs(t - top))
+        leads.append(top - nearest)
+    return min(leads)
+
+
+def least_gap(first, second, longest):
+    """Least separation between a pulse of one group and a pulse of the other, in s.
+
+    Levels held longer than one clock (a left piece's hold, B in feedback) are
+    not phase pulses and are passed over; an overlap gives a negative gap.
+    """
+    first = [p for p in first if p[1] - p[0] < longest]
+    second = [p for p in second if p[1] - p[0] < longest]
+    if not first or not second:
+        raise WaveError("a group of phase-gated controls has no pulse")
+    return min(max(b[0] - a[1], a[0] - b[1]) for a in first for b in second)

@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------
-* pincyc_core.spice : analog converter with its decision register
+* pincyc_core.spice : analog converter below the logic
 * ----------------------------------------------------------------
-.subckt pincyc_core VDD VDDA VSS VINP VINN VREFP VREFN VCM IBIAS CLK STROBE
-+ RSTB FORCE_EN FORCE1 FORCE0 SIN ORST MUXS BS1 BS0 P1 P1B P2 P2B
+.subckt pincyc_core VDD VDDA VSS VINP VINN VREFP VREFN VCM IBIAS STROBE
++ SIN ORST MUXS BS1 BS0 P1 P1B P2 P2B
 + ACMI0 ASUM0 AOUT0 ADAC0 AHLD0 BCMI0 BSUM0 BOUT0 BHLD0 ACMI1 ASUM1 AOUT1 ADAC1 AHLD1 BCMI1 BSUM1
 + BOUT1 BHLD1 ACMI2 ASUM2 AOUT2 ADAC2 AHLD2 BCMI2 BSUM2 BOUT2 BHLD2 ACMI3 ASUM3 AOUT3 ADAC3 AHLD3
 + BCMI3 BSUM3 BOUT3 BHLD3 ACMI4 ASUM4 AOUT4 ADAC4 AHLD4 BCMI4 BSUM4 BOUT4 BHLD4
-+ DECP DECM OUTP OUTN
++ DACP DACN DACZ UP DN VBN VBNC OUTP OUTN
 
 * ---------------- bias and references ----------------
 xbias   VDD VSS IBIAS VBP VBPC VBN VBNC VCMI bias
@@ -24,9 +24,6 @@ xmdac VDD VDDA VSS VINP VINN OUTP OUTN VREFP VREFN VCM VCMI
 * The low comparator sees the taps swapped, so its OUTN rises below -Vref/4.
 xhigh VDD VSS CMPP CMPN TAPP TAPN STROBE UP   UPB comparator
 xlow  VDD VSS CMPP CMPN TAPN TAPP STROBE DNB  DN  comparator
-
-* ---------------- decision register and DAC selects ----------------
-xctrl VDD VSS CLK P2 RSTB UP DN FORCE_EN FORCE1 FORCE0 DECP DECM DACP DACN DACZ dac_ctrl
 
 * ---------------- estimated wire loads ----------------
 cwcmpp  CMPP  VSS 5f

@@ -121,3 +121,64 @@ def test_code_offset_sign():
     assert waves.code_offset([9, 9], [10, 12]) == pytest.approx(-2.0)
     with pytest.raises(ValueError):
         waves.code_offset([1], [])
+
+
+# ---------------------------------------------------------------- control edges
+
+def ramp_pulse(time, start, end, edge=1e-9, high=1.2):
+    """A pulse with linear edges of the given length."""
+    rise = np.clip((time - start) / edge, 0, 1)
+    fall = np.clip((time - end) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def test_crossings_at_mid_edge():
+    time = np.linspace(0, 100e-9, 1001)
+    value = ramp_pulse(time, 20e-9, 60e-9, edge=2e-9)
+    found = waves.crossings(time, value, 0.6)
+    assert found["rise"] == pytest.approx([21e-9], abs=1e-12)
+    assert found["fall"] == pytest.approx([61e-9], abs=1e-12)
+
+
+def test_pulses_leave_out_open_levels():
+    time = np.linspace(0, 100e-9, 1001)
+    value = ramp_pulse(time, 20e-9, 40e-9) + ramp_pulse(time, 80e-9, 200e-9)
+    found = waves.pulses(time, value, 0.6)
+    assert len(found) == 1
+    assert found[0] == pytest.approx((20.5e-9, 40.5e-9), abs=1e-12)
+
+
+def test_lead_of_summing_switch():
+    # summing-node switches open 5 ns and 3 ns ahead of their top-plate switches
+    assert waves.least_lead([100e-9, 297e-9], [105e-9, 300e-9]) == pytest.approx(3e-9)
+    assert waves.least_lead([297e-9, 100e-9], [300e-9, 105e-9]) == pytest.approx(3e-9)
+
+
+def test_late_summing_switch_gives_negative_lead():
+    assert waves.least_lead([102e-9], [100e-9]) == pytest.approx(-2e-9)
+
+
+def test_lead_without_edges_fails():
+    with pytest.raises(waves.WaveError):
+        waves.least_lead([], [100e-9])
+    with pytest.raises(waves.WaveError):
+        waves.least_lead([100e-9], [])
+
+
+def test_gap_between_phase_groups():
+    first = [(0.0, 400e-9), (833e-9, 1233e-9)]
+    second = [(410e-9, 820e-9)]
+    # 10 ns after the first group's fall, 13 ns before its next rise
+    assert waves.least_gap(first, second, 833e-9) == pytest.approx(10e-9)
+    assert waves.least_gap(second, first, 833e-9) == pytest.approx(10e-9)
+
+
+def test_overlap_gives_negative_gap():
+    assert waves.least_gap([(0.0, 400e-9)], [(398e-9, 800e-9)], 833e-9) == pytest.approx(-2e-9)
+
+
+def test_held_levels_are_not_phase_pulses():
+    held = [(0.0, 2000e-9)]
+    with pytest.raises(waves.WaveError):
+        waves.least_gap(held, [(410e-9, 820e-9)], 833e-9)
+    assert waves.least_gap(held + [(0.0, 400e-9)], [(405e-9, 800e-9)], 833e-9) == pytest.approx(5e-9)
