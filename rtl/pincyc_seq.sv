@@ -166,37 +166,65 @@ module pincyc_seq (
         end
 
     // ---------------------------------------------------------------- switch controls
-    // R runs from the rise of P2 in clock 11 to the fall of P1E (plates) or P1 (outputs) in clock 1
+    // Every phase meets its select in its own two-input AND (phase_and), which synthesis keeps
+    // apart, so that each gate gets its clock-gating check. ORs join only gated phases and
+    // held levels. R runs from the rise of P2 in clock 11 to the fall of P1E (plates) or P1
+    // (outputs) in clock 1.
     logic reset_early, reset_late;
+    logic reset_p2e, reset_p2, first_p1e, first_p1;
 
-    assign reset_early = (p2e & reset_q) | reset_early2 | reset_early1 | (p1e & first_q);
-    assign reset_late  = (p2  & reset_q) | reset_late2  | reset_late1  | (p1  & first_q);
+    phase_and reset_early_gate (.phase(p2e), .select(reset_q), .gated(reset_p2e));
+    phase_and reset_late_gate  (.phase(p2),  .select(reset_q), .gated(reset_p2));
+    phase_and first_early_gate (.phase(p1e), .select(first_q), .gated(first_p1e));
+    phase_and first_late_gate  (.phase(p1),  .select(first_q), .gated(first_p1));
 
-    assign SIN  = p1 & first_q;
-    assign MUXS = p1 & first_q;
+    assign reset_early = reset_p2e | reset_early2 | reset_early1 | first_p1e;
+    assign reset_late  = reset_p2  | reset_late2  | reset_late1  | first_p1;
+
+    phase_and sin_gate  (.phase(p1), .select(first_q), .gated(SIN));
+    phase_and muxs_gate (.phase(p1), .select(first_q), .gated(MUXS));
     assign ORST = reset_late;
 
     logic [PIECES-1:0] acmi, asum, aout, adac, ahld, bcmi, bsum, bout, bhld;
 
     for (genvar j = 0; j < PIECES; j++) begin : piece
-        assign adac[j] = p2 & amplify_q[j];
-        assign aout[j] = p1 & resample_q[j];
-        assign acmi[j] = (p1e & (first_q | resample_q[j] | left_q[j])) | held_early[j];
-        assign asum[j] = (p2e & amplify_q[j]) | reset_early;
-        assign ahld[j] = ((p1 | p2) & left_q[j]) | hold_late1[j] | hold_late2[j] | idle_late;
+        logic amplify_p2e, amplify_p2, resample_p1, sample_p1e, left_p1, left_p2;
+
+        phase_and amplify_early_gate (.phase(p2e), .select(amplify_q[j]), .gated(amplify_p2e));
+        phase_and amplify_late_gate  (.phase(p2),  .select(amplify_q[j]), .gated(amplify_p2));
+        phase_and resample_gate      (.phase(p1),  .select(resample_q[j]), .gated(resample_p1));
+        phase_and sample_gate        (.phase(p1e), .select(first_q | resample_q[j] | left_q[j]),
+                                      .gated(sample_p1e));
+        phase_and left_p1_gate       (.phase(p1),  .select(left_q[j]), .gated(left_p1));
+        phase_and left_p2_gate       (.phase(p2),  .select(left_q[j]), .gated(left_p2));
+
+        assign adac[j] = amplify_p2;
+        assign aout[j] = resample_p1;
+        assign acmi[j] = sample_p1e | held_early[j];
+        assign asum[j] = amplify_p2e | reset_early;
+        assign ahld[j] = left_p1 | left_p2 | hold_late1[j] | hold_late2[j] | idle_late;
 
         if (last_amplify(j) < DECISIONS - 1) begin : shed
-            assign bsum[j] = (p2e & amplify_q[j]) | feedback_early[j] | reset_early;
-            assign bout[j] = (p2  & amplify_q[j]) | feedback_late[j];
-            assign bcmi[j] = (p1e & (first_q | left_q[j])) | held_early[j];
+            logic plate_p1e;
+
+            phase_and plate_gate (.phase(p1e), .select(first_q | left_q[j]), .gated(plate_p1e));
+
+            assign bsum[j] = amplify_p2e | feedback_early[j] | reset_early;
+            assign bout[j] = amplify_p2 | feedback_late[j];
+            assign bcmi[j] = plate_p1e | held_early[j];
             assign bhld[j] = ahld[j];
         end else begin : kept
             // the last piece of B stays in feedback through H11 and leaves at the rise of P2
-            assign bsum[j] = (p2e & amplify_q[j]) | feedback_early[j] | through_early
-                           | (p1e & reset_q) | reset_early;
-            assign bout[j] = (p2 & amplify_q[j]) | feedback_late[j] | through_late | (p1 & reset_q);
+            logic through_p1e, through_p1, last_p2;
+
+            phase_and through_early_gate (.phase(p1e), .select(reset_q), .gated(through_p1e));
+            phase_and through_late_gate  (.phase(p1),  .select(reset_q), .gated(through_p1));
+            phase_and last_hold_gate     (.phase(p2),  .select(reset_q | idle_q), .gated(last_p2));
+
+            assign bsum[j] = amplify_p2e | feedback_early[j] | through_early | through_p1e | reset_early;
+            assign bout[j] = amplify_p2 | feedback_late[j] | through_late | through_p1;
             assign bcmi[j] = reset_early;
-            assign bhld[j] = (p2 & (reset_q | idle_q)) | last_hold_late | idle_late;
+            assign bhld[j] = last_p2 | last_hold_late | idle_late;
         end
     end
 
@@ -257,8 +285,8 @@ module pincyc_seq (
         end
 
     // DAC selects inside P2; both bits set selects VCM
-    assign DACP = p2 & DECP & !DECM;
-    assign DACN = p2 & DECM & !DECP;
+    phase_and dacp_gate (.phase(p2), .select(DECP & !DECM), .gated(DACP));
+    phase_and dacn_gate (.phase(p2), .select(DECM & !DECP), .gated(DACN));
     assign DACZ = !(DACP | DACN);
 
     // ---------------------------------------------------------------- redundancy adder
@@ -309,3 +337,17 @@ module pincyc_seq (
         end
 
 endmodule
+
+
+// ---------------------------------------------------------------- phase gate
+(* keep_hierarchy *)
+module phase_and (
+    input  logic phase,
+    input  logic select,
+    output logic gated
+);
+
+    assign gated = phase & select;
+
+endmodule
+
