@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------
 # logic.py : pincyc_seq in Icarus against the model
 # ----------------------------------------------------------------
-import functools
 import itertools
 import os
 import random
@@ -26,25 +25,25 @@ RANDOM_VECTORS = 600
 TRIM_VECTORS = 20
 FORCED_VECTORS = 12
 RANDOM_TIES = 300
+BOTH_VECTORS = 40
 END_VECTORS = 60
 END_DRAWS = 200000
 TRIM_EXTREMES = (-128, 0, 127)
 TIE_HEADS = [head + tail for head in itertools.product((-1, 0, 1), repeat=9) for tail in ((1, 0), (-1, 0))]
 WATCHED_TIES = 50
 
+# one reset pulse in each phase state of each clock
+RESET_PULSES = sequence.CLOCKS * len(sequence.STATES)
+
 
 class LogicError(Exception):
     pass
 
 
-@functools.lru_cache(maxsize=None)
-def model_levels(clock, state, tmode):
-    return sequence.levels(clock, state, tmode)
-
-
 # ---------------- vectors ----------------
-# A vector is (tmode, trim1, trim2, decisions): the decisions are the comparator outputs, and
-# the adder sees the forced one instead where tmode forces a cycle.
+# A vector is (tmode, trim1, trim2, decisions): the decisions are the comparator outputs
+# (sequence.BOTH for both high), and the register takes the forced one instead where tmode
+# forces a cycle.
 
 def exact_sum(decisions, trim1, trim2):
     weights = correction.weights(trim1, trim2)
@@ -53,7 +52,7 @@ def exact_sum(decisions, trim1, trim2):
 
 def expected_code(vector):
     tmode, trim1, trim2, decisions = vector
-    return correction.code(sequence.forced_decisions(decisions, tmode), trim1, trim2)
+    return correction.code(sequence.adder_decisions(decisions, tmode), trim1, trim2)
 
 
 def random_decisions(chooser, up=1 / 3, down=1 / 3):
@@ -115,6 +114,12 @@ def vectors(seed=SEED):
         for _ in range(TRIM_VECTORS):
             found.append((0, trim1, trim2, random_decisions(chooser)))
 
+    # both comparators high in place of some zeros
+    for _ in range(BOTH_VECTORS):
+        decisions = [sequence.BOTH if d == 0 and chooser.random() < 0.5 else d for d in random_decisions(chooser)]
+        found.append((chooser.choice((0, 0b0101, 0b1011)), chooser.randint(-128, 127), chooser.randint(-128, 127),
+                      decisions))
+
     # forced decisions: every tmode code, the unused ones included
     for tmode in range(16):
         for _ in range(FORCED_VECTORS):
@@ -139,10 +144,10 @@ def tool(name):
     return found
 
 
-def simulate(testbench, folder, name, arguments=()):
+def simulate(testbench, folder, name, arguments=(), design=DESIGN):
     """Compile with Icarus and run; returns the simulation's standard output."""
     binary = folder / f"{name}.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "benches"), "-o", str(binary), str(DESIGN), str(testbench)],
+    compiled = subprocess.run([tool("iverilog"), "-g2012", "-I", str(ROOT / "benches"), "-o", str(binary), str(design), str(testbench)],
                               capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not binary.exists():
@@ -195,7 +200,7 @@ def failures(run, found, watched):
     """Every check that disagrees with the model, as text lines."""
     wrong = []
     names = run["names"]
-    expected_names = list(sequence.CONTROLS) + list(sequence.FORCES)
+    expected_names = list(sequence.CONTROLS) + list(sequence.DECISION_OUTPUTS)
     if names != expected_names:
         return [f"testbench controls {names} differ from the model's"]
     if run["count"] != len(found):
@@ -217,9 +222,10 @@ def failures(run, found, watched):
     for state in range(len(sequence.STATES)):
         compare((-1, 0, state), reset)
     for conversion in watched:
+        tmode, _, _, decisions = found[conversion]
         for clock in range(1, sequence.CLOCKS + 1):
             for index, state in enumerate(sequence.STATES):
-                compare((conversion, clock, index), model_levels(clock, state, found[conversion][0]))
+                compare((conversion, clock, index), sequence.levels(clock, state, tmode, decisions))
 
     # codes, and drdy low in the middle of a conversion
     for conversion, vector in enumerate(found):
@@ -234,23 +240,47 @@ def failures(run, found, watched):
     return wrong
 
 
+def reset_values():
+    """Every output of the reset testbench at its reset value, by name."""
+    found = {name: str(level) for name, level in sequence.reset_levels().items()}
+    found.update({f"dout{bit}": "0" for bit in range(10)})
+    found["drdy"] = "0"
+    return found
+
+
 def reset_unknowns(text):
-    """Output bits that the reset testbench saw unknown after reset, by name."""
-    names = bits = None
-    ended = False
+    """Outputs of the reset testbench that left their reset value inside a reset window, or were
+    unknown after it, by name."""
+    names, windows, after, pulses, ended = None, [], [], None, False
     for line in text.splitlines():
         fields = line.split()
         if fields[:1] == ["names"]:
             names = fields[1:]
-        elif fields[:1] == ["unknown"] and len(fields) == 2:
-            bits = fields[1]
+        elif fields[:1] == ["W"] and len(fields) == 2:
+            windows.append(fields[1])
+        elif fields[:1] == ["U"] and len(fields) == 2:
+            after.append(fields[1])
+        elif fields[:1] == ["pulses"] and len(fields) == 2 and fields[1].isdigit():
+            pulses = int(fields[1])
         elif fields[:1] == ["end"]:
             ended = True
-    if not ended or names is None or bits is None:
+    if not ended or names is None or pulses is None:
         raise LogicError("the reset testbench output stops early")
-    if len(bits) != len(names) or set(bits) - set("01"):
-        raise LogicError(f"the reset testbench output is garbled: {bits[:80]!r}")
-    return [name for name, bit in zip(names, bits) if bit == "1"]
+    if pulses != RESET_PULSES or not windows or not after:
+        raise LogicError(f"the reset testbench gave {pulses} pulses, {len(windows)} reset samples "
+                         f"and {len(after)} others")
+    expected = reset_values()
+    if sorted(names) != sorted(expected):
+        raise LogicError("the reset testbench's outputs differ from the model's")
+    wrong = set()
+    for bits in windows + after:
+        if len(bits) != len(names) or set(bits) - set("01xz"):
+            raise LogicError(f"the reset testbench output is garbled: {bits[:80]!r}")
+    for bits in windows:
+        wrong |= {name for name, bit in zip(names, bits) if bit != expected[name]}
+    for bits in after:
+        wrong |= {name for name, bit in zip(names, bits) if bit not in "01"}
+    return [name for name in names if name in wrong]
 
 
 # ---------------- bench ----------------
@@ -271,7 +301,7 @@ def main():
         print(line, file=sys.stderr)
     unknown = reset_unknowns(simulate(RESET_TESTBENCH, folder, "logic_reset_tb"))
     if unknown:
-        print(f"unknown after reset: {' '.join(unknown)}", file=sys.stderr)
+        print(f"off their reset value or unknown after reset: {' '.join(unknown)}", file=sys.stderr)
 
     tools = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

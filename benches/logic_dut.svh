@@ -1,7 +1,7 @@
 // ----------------------------------------------------------------
-// logic_dut.svh : pincyc_seq and the decision register of dac_ctrl
+// logic_dut.svh : pincyc_seq and its list of outputs
 // ----------------------------------------------------------------
-    wire SIN, ORST, MUXS, BS1, BS0, FORCE_EN, FORCE1, FORCE0, drdy;
+    wire SIN, ORST, MUXS, BS1, BS0, DECP, DECM, DACP, DACN, DACZ, drdy;
     wire [9:0] dout;
     wire ACMI0, ASUM0, AOUT0, ADAC0, AHLD0, BCMI0, BSUM0, BOUT0, BHLD0;
     wire ACMI1, ASUM1, AOUT1, ADAC1, AHLD1, BCMI1, BSUM1, BOUT1, BHLD1;
@@ -11,23 +11,21 @@
 
     pincyc_seq dut (.*);
 
-    // decision register of dac_ctrl: FORCE_EN selects FORCE1 and FORCE0, loaded at the fall of CLK
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) begin
-            decp <= 1'b0;
-            decm <= 1'b0;
-        end else begin
-            decp <= FORCE_EN ? FORCE1 : up;
-            decm <= FORCE_EN ? FORCE0 : down;
-        end
+    `define NAMES {"SIN ORST MUXS BS1 BS0 ", \
+        "ACMI0 ASUM0 AOUT0 ADAC0 AHLD0 BCMI0 BSUM0 BOUT0 BHLD0 ", \
+        "ACMI1 ASUM1 AOUT1 ADAC1 AHLD1 BCMI1 BSUM1 BOUT1 BHLD1 ", \
+        "ACMI2 ASUM2 AOUT2 ADAC2 AHLD2 BCMI2 BSUM2 BOUT2 BHLD2 ", \
+        "ACMI3 ASUM3 AOUT3 ADAC3 AHLD3 BCMI3 BSUM3 BOUT3 BHLD3 ", \
+        "ACMI4 ASUM4 AOUT4 ADAC4 AHLD4 BCMI4 BSUM4 BOUT4 BHLD4 ", \
+        "DECP DECM DACP DACN DACZ"}
 
-    // every control, in the order of the model's sequencer
-    function automatic logic [52:0] controls();
+    // every control and decision output, in the order of the model's sequencer
+    function automatic logic [54:0] controls();
         return {SIN, ORST, MUXS, BS1, BS0,
                 ACMI0, ASUM0, AOUT0, ADAC0, AHLD0, BCMI0, BSUM0, BOUT0, BHLD0,
                 ACMI1, ASUM1, AOUT1, ADAC1, AHLD1, BCMI1, BSUM1, BOUT1, BHLD1,
                 ACMI2, ASUM2, AOUT2, ADAC2, AHLD2, BCMI2, BSUM2, BOUT2, BHLD2,
                 ACMI3, ASUM3, AOUT3, ADAC3, AHLD3, BCMI3, BSUM3, BOUT3, BHLD3,
                 ACMI4, ASUM4, AOUT4, ADAC4, AHLD4, BCMI4, BSUM4, BOUT4, BHLD4,
-                FORCE_EN, FORCE1, FORCE0};
+                DECP, DECM, DACP, DACN, DACZ};
     endfunction

@@ -20,8 +20,7 @@ module logic_tb;
 
     logic clk = 1'b0, p1 = 1'b0, p1e = 1'b0, p2 = 1'b0, p2e = 1'b0;
     logic rst_n = 1'b1;
-    logic up = 1'b0, down = 1'b0;
-    logic decp, decm;
+    logic up = 1'b0, dn = 1'b0;
     logic signed [7:0] trim1 = '0, trim2 = '0;
     logic [3:0] tmode = '0;
 
@@ -91,8 +90,7 @@ module logic_tb;
             $finish;
         end
         read_vectors(path);
-        $display("names SIN ORST MUXS BS1 BS0 %s FORCE_EN FORCE1 FORCE0",
-                 "ACMI0 ASUM0 AOUT0 ADAC0 AHLD0 BCMI0 BSUM0 BOUT0 BHLD0 ACMI1 ASUM1 AOUT1 ADAC1 AHLD1 BCMI1 BSUM1 BOUT1 BHLD1 ACMI2 ASUM2 AOUT2 ADAC2 AHLD2 BCMI2 BSUM2 BOUT2 BHLD2 ACMI3 ASUM3 AOUT3 ADAC3 AHLD3 BCMI3 BSUM3 BOUT3 BHLD3 ACMI4 ASUM4 AOUT4 ADAC4 AHLD4 BCMI4 BSUM4 BOUT4 BHLD4");
+        $display("names %s", `NAMES);
         $display("vectors %0d", count);
         if (count > 0)
             apply_setting(0);
@@ -102,14 +100,15 @@ module logic_tb;
             conversion = tick >= FIRST_CLOCK ? (tick - FIRST_CLOCK) / CLOCKS : -1;
             clock      = tick >= FIRST_CLOCK ? (tick - FIRST_CLOCK) % CLOCKS + 1 : 0;
 
-            // CLK rises: comparator outputs of this clock, and the setting of the next conversion
+            // CLK rises: comparator outputs of this clock (2 sets both), and the setting of the
+            // next conversion
             clk = 1'b1;
             if (clock >= 1 && clock <= DECISIONS && conversion < count) begin
-                up   = decisions[conversion * DECISIONS + clock - 1] == 1;
-                down = decisions[conversion * DECISIONS + clock - 1] == -1;
+                up = decisions[conversion * DECISIONS + clock - 1] == 1 || decisions[conversion * DECISIONS + clock - 1] == 2;
+                dn = decisions[conversion * DECISIONS + clock - 1] == -1 || decisions[conversion * DECISIONS + clock - 1] == 2;
             end else begin
-                up   = 1'b0;
-                down = 1'b0;
+                up = 1'b0;
+                dn = 1'b0;
             end
             if (clock == CLOCKS && conversion + 1 < count)
                 apply_setting(conversion + 1);
@@ -127,8 +126,8 @@ module logic_tb;
             #5.0             clk = 1'b0;
             if (tick == RESET_CLOCKS - 1)
                 rst_n = 1'b1;
-                             sample(3);
-            #5.0             {p2, p2e} = 2'b11;
+            #1.0             sample(3);
+            #4.0             {p2, p2e} = 2'b11;
             #(HALF_NS / 2 - 5.0)  sample(4);
             #(HALF_NS / 2 - 5.0)  p2e = 1'b0;
             #3.0             sample(5);

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------
 # sequence.py : control levels of one conversion
 # ----------------------------------------------------------------
+import functools
+
 CLOCKS = 12
 DECISIONS = 11
 
@@ -14,7 +16,14 @@ STATES = ("before_p1", "p1e", "p1", "before_p2", "p2e", "p2")
 SWITCHES = ("ACMI", "ASUM", "AOUT", "ADAC", "AHLD", "BCMI", "BSUM", "BOUT", "BHLD")
 CONTROLS = ("SIN", "ORST", "MUXS", "BS1", "BS0") + tuple(
     f"{name}{j}" for j in range(PIECES) for name in SWITCHES)
-FORCES = ("FORCE_EN", "FORCE1", "FORCE0")
+
+# registered decisions and DAC selects
+DECISION_OUTPUTS = ("DECP", "DECM", "DACP", "DACN", "DACZ")
+
+# Comparator outputs of a decision. BOTH stands for both comparators high, which the register
+# and the adder read as 0, like an unresolved pair.
+BOTH = 2
+COMPARATORS = {1: (1, 0), -1: (0, 1), 0: (0, 0), BOTH: (1, 1)}
 
 # ---------------- trim mode ----------------
 # tmode[3:2] is the forced cycle (1 or 2, other codes force none),
@@ -33,12 +42,19 @@ def trim_mode(tmode):
 
 
 def forced_decisions(decisions, tmode):
-    """The decisions that reach the adder once dac_ctrl applies the forced one."""
+    """The decisions that reach the register once trim mode applies the forced one."""
     found = list(decisions)
+    if len(found) != DECISIONS or set(found) - set(COMPARATORS):
+        raise ValueError(f"decisions {decisions!r} are not {DECISIONS} of {sorted(COMPARATORS)}")
     forced = trim_mode(tmode)
     if forced:
         found[forced[0] - 1] = forced[1]
     return found
+
+
+def adder_decisions(decisions, tmode):
+    """The decisions as the adder weighs them, BOTH read as 0."""
+    return [0 if d == BOTH else d for d in forced_decisions(decisions, tmode)]
 
 
 # ---------------- spans ----------------
@@ -97,15 +113,39 @@ def _inside(position, span):
     return position >= start or position <= end
 
 
-def levels(clock, state, tmode=0):
-    """Level of every control in one phase state of a conversion clock."""
+@functools.lru_cache(maxsize=None)
+def _control_levels(clock, state):
     position = _position(clock, state)
-    found = {name: int(any(_inside(position, span) for span in SPANS[name])) for name in CONTROLS}
-    forced = trim_mode(tmode)
-    found["FORCE_EN"] = int(bool(forced) and forced[0] == clock)
-    found["FORCE1"] = int(found["FORCE_EN"] and forced[1] == 1)
-    found["FORCE0"] = int(found["FORCE_EN"] and forced[1] == -1)
+    return {name: int(any(_inside(position, span) for span in SPANS[name])) for name in CONTROLS}
+
+
+def registered(clock, state, decisions, tmode=0):
+    """The decision held by the register in one phase state: it loads at the fall of CLK, and
+    the comparators give 0 in clock 12."""
+    _position(clock, state)
+    index = clock if STATES.index(state) >= STATES.index("before_p2") else clock - 1
+    if not 1 <= index <= DECISIONS:
+        return 0
+    return forced_decisions(decisions, tmode)[index - 1]
+
+
+def levels(clock, state, tmode=0, decisions=(0,) * DECISIONS):
+    """Level of every output of the model sequencer in one phase state of a conversion clock."""
+    found = dict(_control_levels(clock, state))
+    decp, decm = COMPARATORS[registered(clock, state, decisions, tmode)]
+    inside = state in ("p2e", "p2")
+    found["DECP"], found["DECM"] = decp, decm
+    found["DACP"] = int(inside and decp and not decm)
+    found["DACN"] = int(inside and decm and not decp)
+    found["DACZ"] = int(not (found["DACP"] or found["DACN"]))
     return found
+
+
+def constant_controls():
+    """Controls that keep one level through a whole conversion."""
+    return tuple(name for name in CONTROLS
+                 if len({_control_levels(clock, state)[name] for clock in range(1, CLOCKS + 1)
+                         for state in STATES}) == 1)
 
 
 def reset_levels():

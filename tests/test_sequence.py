@@ -63,12 +63,48 @@ def test_reset_clocks_match_bench(schedule, windows):
 
 
 def test_forced_cycle_only():
+    decisions = [1] * sequence.DECISIONS
     for clock in range(1, sequence.CLOCKS + 1):
-        levels = sequence.levels(clock, "p2", tmode=0b1011)
-        assert (levels["FORCE_EN"], levels["FORCE1"], levels["FORCE0"]) == ((1, 0, 1) if clock == 2 else (0, 0, 0))
+        levels = sequence.levels(clock, "p2", tmode=0b1011, decisions=decisions)
+        expected = (0, 1, 0, 1) if clock == 2 else (1, 0, 1, 0) if clock <= sequence.DECISIONS else (0, 0, 0, 0)
+        assert (levels["DECP"], levels["DECM"], levels["DACP"], levels["DACN"]) == expected, clock
     assert sequence.forced_decisions([1] * 11, 0b0100) == [0] + [1] * 10
     assert sequence.forced_decisions([0] * 11, 0b1001) == [0, 1] + [0] * 9
     assert sequence.forced_decisions([1] * 11, 0b1101) == [1] * 11
+
+
+def test_register_loads_at_the_fall_of_clk():
+    decisions = [1, -1] + [0] * 9
+    held = [sequence.registered(2, state, decisions) for state in sequence.STATES]
+    assert held == [1, 1, 1, -1, -1, -1]
+    assert sequence.registered(1, "p1", decisions) == 0
+    assert sequence.registered(sequence.CLOCKS, "p2", [1] * 11) == 0
+
+
+def test_dac_selects_inside_p2_only():
+    decisions = [-1] * sequence.DECISIONS
+    for state in sequence.STATES:
+        levels = sequence.levels(3, state, decisions=decisions)
+        inside = state in ("p2e", "p2")
+        assert (levels["DECP"], levels["DECM"]) == (0, 1)
+        assert (levels["DACP"], levels["DACN"], levels["DACZ"]) == (0, int(inside), int(not inside)), state
+
+
+def test_both_comparators_high_select_zero():
+    decisions = [sequence.BOTH] * sequence.DECISIONS
+    levels = sequence.levels(5, "p2", decisions=decisions)
+    assert (levels["DECP"], levels["DECM"], levels["DACP"], levels["DACN"], levels["DACZ"]) == (1, 1, 0, 0, 1)
+    assert sequence.adder_decisions(decisions, 0b0111) == [-1] + [0] * 10
+
+
+@pytest.mark.parametrize("decisions", [[1] * 10, [1] * 10 + [3], [1] * 12])
+def test_wrong_decisions_fail(decisions):
+    with pytest.raises(ValueError):
+        sequence.forced_decisions(decisions, 0)
+
+
+def test_only_aout0_is_constant():
+    assert sequence.constant_controls() == ("AOUT0",)
 
 
 @pytest.mark.parametrize("clock, state", [(0, "p1"), (13, "p1"), (1, "p3")])
