@@ -17,9 +17,11 @@ export PLACE_DENSITY      = 0.45
 export CORNERS            = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE   = 8
-export CTS_BUF_DISTANCE   = 100
+# Only CLK gets a clock tree. The phases reach their gates and registers as plain nets (the
+# flow gives each falling-edge register its own inverter), because a tree balanced on the
+# registers would delay the gated switch controls.
+export CTS_ARGS           = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                            -distance_between_buffers 100 -clk_nets clk
 
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------
 # test_logic.py : logic bench measurement and testbenches
 # ----------------------------------------------------------------
+import math
 import shutil
 import subprocess
 
@@ -199,8 +200,134 @@ def test_route_violations(tmp_path):
 def test_wrapper_puts_a_clock_pin_on_every_gated_output():
     header = "module pincyc_seq (clk, dout, " + ", ".join(flow.GATED) + ");\n input clk;\n output [9:0] dout;\n"
     header += "".join(f" output {name};\n" for name in flow.GATED)
-    text = flow.wrapper(header + "endmodule\n", "top")
+    other = "module phase_and (phase, gated);\n input phase;\n output gated;\nendmodule\n"
+    text = flow.wrapper(other + header + "endmodule\n")
     assert text.count(f"{flow.SINK_CELL} sink_") == len(flow.GATED)
-    assert "output [9:0] dout;" in text and ".dout(dout)" in text
+    assert text.startswith("module pincyc_seq (") and text.rstrip().endswith("endmodule")
+    assert "output [9:0] dout;" in text and "phase_and" not in text
     with pytest.raises(flow.FlowError):
-        flow.wrapper(header.replace(" output SIN;\n", "").replace(" SIN,", ""), "top")
+        flow.wrapper(header.replace(" output SIN;\n", "").replace(" SIN,", "") + "endmodule\n")
+    with pytest.raises(flow.FlowError):
+        flow.wrapper(other)
+
+
+# ---------------------------------------------------------------- phase gates, delays and loads
+
+def gate_lines(unchecked=()):
+    lines = []
+    for name in flow.GATED:
+        missing = [f"core/{name}_gate" for _ in range(1) if name in unchecked]
+        lines.append(f"gated {name} 2 {len(missing)} {' '.join(missing)}".rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def test_phase_gates_known_answer():
+    assert flow.phase_gates(gate_lines()) == []
+    assert flow.phase_gates(gate_lines(("ORST", "AHLD0"))) == ["AHLD0", "ORST"]
+
+
+@pytest.mark.parametrize("text", [
+    gate_lines().replace("gated SIN 2 0\n", ""),
+    gate_lines().replace("gated SIN 2 0", "gated SIN 0 0"),
+    gate_lines().replace("gated SIN 2 0", "gated SIN 2 1"),
+    gate_lines().replace("gated SIN 2 0", "gated SIN two 0"),
+])
+def test_phase_gates_missing_or_garbled_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.phase_gates(text)
+
+
+def delay_lines(late=0.9, early=0.3, skewed=None):
+    lines = []
+    for name in flow.GATED:
+        phase = "p2" if name.startswith(("ADAC", "DAC")) else "p1"
+        latest = late + (skewed if skewed and phase == "p2" else 0.0)
+        lines.append(f"phase {phase} {name} {latest:.4f} {early:.4f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_phase_skew_known_answer():
+    # one group late by 2.5 ns: 0.9 + 2.5 - 0.3 whichever group is named first
+    assert flow.phase_skew(flow.phase_delays(delay_lines())) == pytest.approx(0.6)
+    assert flow.phase_skew(flow.phase_delays(delay_lines(skewed=2.5))) == pytest.approx(3.1)
+    both = {("p1", "SIN"): (0.5, 0.4), ("p2", "ADAC0"): (3.0, 0.2)}
+    assert flow.phase_skew(both) == pytest.approx(2.6)
+    assert flow.phase_skew(dict(reversed(list(both.items())))) == pytest.approx(2.6)
+
+
+@pytest.mark.parametrize("text", [
+    delay_lines().replace("phase p1 SIN", "phase p3 SIN"),
+    delay_lines().replace("phase p1 SIN 0.9000 0.3000", "phase p1 SIN 0.2000 0.3000"),
+    delay_lines().replace("phase p1 SIN 0.9000", "phase p1 SIN INF"),
+    "".join(line + "\n" for line in delay_lines().splitlines() if " ORST " not in line),
+])
+def test_phase_delays_garbled_or_missing_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.phase_delays(text)
+
+
+def test_phase_skew_needs_two_phases():
+    with pytest.raises(flow.FlowError):
+        flow.phase_skew({("p1", "SIN"): (0.5, 0.4)})
+
+
+def load_report(wire="0.012500"):
+    blocks = []
+    for net in flow.LOADS:
+        blocks.append(f"Net {net}\n Pin capacitance: 0.100000-0.120000\n Wire capacitance: {wire}\n"
+                      f" Total capacitance: 0.1125-0.1325\n")
+    return "".join(blocks)
+
+
+def test_net_loads_known_answer():
+    loads = flow.net_loads(load_report())
+    assert loads["p2"] == pytest.approx((120.0, 12.5))
+    assert flow.net_loads(load_report("0.010000-0.012000"))["up"] == pytest.approx((120.0, 12.0))
+
+
+@pytest.mark.parametrize("text", [load_report().replace("Net dn", "Net other"), load_report("-0.01")])
+def test_net_loads_missing_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.net_loads(text)
+
+
+def liberty(rise, fall):
+    """A cell whose transition grows linearly with load: rise and fall in ns per pF."""
+    def table(kind, slope):
+        loads = (0.001, 0.0234, 0.039)
+        row = ", ".join(f"{0.01 + slope * load:.6f}" for load in loads)
+        return (f"        {kind} (TIMING_DELAY_2x3) {{\n          index_1 (\"0.0186, 0.5\");\n"
+                f"          index_2 (\"{', '.join(str(load) for load in loads)}\");\n"
+                f"          values ( \\\n            \"{row}\", \\\n            \"{row}\" \\\n          );\n        }}\n")
+    return ("library (kit) {\n  cell (sg13g2_test_1) {\n    pin (Y) {\n      timing () {\n"
+            + table("rise_transition", rise) + table("fall_transition", fall)
+            + "      }\n    }\n  }\n  cell (sg13g2_other_1) {\n  }\n}\n")
+
+
+def test_drive_known_answer():
+    # 20-80% slope of 2.772 ns/pF is 2 kohm; the edge at 20 fF is (0.01 + 0.0554) * ln 9 / ln 4
+    resistance, edge = flow.drive(liberty(2 * math.log(4), 1.0), "sg13g2_test_1")
+    assert resistance == pytest.approx(2.0, rel=1e-3)
+    assert edge == pytest.approx((0.01 + 2 * math.log(4) * 0.020) * flow.EDGE_10_90, rel=1e-3)
+    # the worst of rise and fall, in either order
+    assert flow.drive(liberty(1.0, 2 * math.log(4)), "sg13g2_test_1")[0] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_drive_missing_cell_or_table_fails():
+    with pytest.raises(flow.FlowError):
+        flow.drive(liberty(1.0, 1.0), "sg13g2_missing_1")
+    with pytest.raises(flow.FlowError):
+        flow.drive(liberty(1.0, 1.0), "sg13g2_other_1")
+
+
+def test_output_drivers_and_deck():
+    cells = "".join(f"  sg13g2_and2_1 \\gate_{name} (.A(p1), .B(sel), .X({name}));\n" for name in flow.GATED)
+    netlist = f"module pincyc_seq (p1);\n  input p1;\n{cells}endmodule\n"
+    assert set(flow.output_drivers(netlist).values()) == {"sg13g2_and2_1"}
+    with pytest.raises(flow.FlowError):
+        flow.output_drivers(netlist.replace(".X(SIN)", ".X(other)"))
+    deck = flow.loads_deck({net: (100.0, 23.45) for net in flow.LOADS},
+                           {"sg13g2_buf_1": (2.5, 0.2), "sg13g2_and2_1": (2.75, 0.15)})
+    assert "cload_p1   P1   VSS  123.5f" in deck.splitlines()
+    assert deck.startswith("* pincyc_seq_loads.spice") and "Generated" in deck
+    assert "output resistance 2.75 kohm, 10-90% edge 0.200 ns" in deck.replace("\n* ", " ")
