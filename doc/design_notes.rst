@@ -810,3 +810,130 @@ trim-words`` had a similar slip: ``signoff sim`` exits non-zero when a
 row is missed, which stopped the target before it copied the setting,
 so the target now checks for the written setting instead of the exit
 status.
+
+5. Failures met on the sequencer's phase paths
+==============================================
+
+The decision register and the DAC selects moved into ``pincyc_seq``,
+whose outputs now include the registered decisions and the DAC selects
+(``DECP``, ``DECM``, ``DACP``, ``DACN``, ``DACZ``). The figures of this
+section come from the last run of each of the ``logic`` and ``flow``
+benches through ``signoff sim``, from Icarus runs of the logic
+testbenches on patched copies of the RTL, and from OpenSTA on the
+synthesised and the routed netlists. Every timing figure is of the
+routed and extracted netlist of the stock OpenROAD flow, with the 5%
+derate. The kit's Liberty has no slow cold corner (slow is 1.08 V,
+125 C, fast 1.32 V, -40 C), so the logic delays of ss_cold are not
+timed.
+
+The next table gives the figures of the last flow run, which took
+188 CPU s for the flow and its timing (160 s in an earlier run with the
+same figures, 558 s before these changes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - row
+   * - worst setup slack
+     - 1.427 ns
+     - 2.357 ns
+     - at least 0
+   * - worst hold slack
+     - 0.305 ns
+     - 0.056 ns
+     - at least 0
+   * - clock-gating checks
+     - 84
+     - 84
+     -
+   * - gated outputs with an unchecked phase gate
+     - 0
+     - 0
+     - at most 0
+   * - phase skew
+     - 1.233 ns
+     - 0.505 ns
+     - at most 2 ns
+   * - latest phase-to-output delay
+     - 1.573 ns
+     - 0.643 ns
+     - bound of 3 ns in the SDC
+
+Routing left no violation. The phase skew is the latest delay from one
+phase pin to the outputs it gates less the earliest delay from another
+phase pin, over every pair of the four phases. The smallest hold slack
+is the gating check of the P2 gates at the fast corner: a select
+launched at the fall of P2 reaches its gate 0.156 ns after the fall,
+0.056 ns beyond the 0.1 ns margin of the SDC.
+
+5.1 Phase gates merged into complex cells
+-----------------------------------------
+
+OpenSTA infers a clock-gating check only where the phase enters an AND
+or an OR as a term of its own. Synthesis had merged eleven phase gates
+(``ORST``, ``AHLD0`` to ``AHLD4``, ``BHLD0`` to ``BHLD4``) into o21ai
+and a221oi cells, which got no check (pincyc design review, R24). Each
+phase now meets its select in a two-input ``phase_and`` that synthesis
+keeps whole, and ORs join only gated phases and held levels. The flow's
+``SYNTH_KEEP_MODULES`` found no module, because the slang front end
+names each instance's copy of the module apart
+(``phase_and$pincyc_seq.sin_gate``), so the module carries the
+``keep_hierarchy`` attribute instead. The flow bench counts, for every
+gated output, the cells of its fan-in that carry a phase out and take a
+signal without one in, and counts the output when one of them has no
+gating check. ``AOUT0`` is never asserted (piece 0 never resamples), so
+it has no gate and is left out of the count. The logic bench finds no
+failure in 40,825 conversions and no output off its reset value.
+
+5.2 Clock trees on the phases
+-----------------------------
+
+Clock-tree synthesis balanced the phases as clocks and put 56 delay
+buffers on P1's path, so P1-gated outputs lagged P1 by up to 6.5 ns at
+the slow corner (pincyc design review, R23). Only CLK now gets a clock
+tree (``CTS_ARGS`` with ``-clk_nets clk``). A first attempt kept one
+named inverter for each falling edge and gave the inverted nets their
+trees, but clock-tree synthesis stopped (CTS-0056), because the flow
+clones every clock inverter next to its register before it builds a
+tree, so the named nets no longer existed. With the clones each
+falling-edge register has its own inverter on P2, and P2 drives 89 pins
+directly. The SDC bounds every path from a phase pin to a gated output
+between 0 and 3 ns, and phase_gen's inv_4 drives each phase pin in the
+timing.
+
+The routed phase nets carry 101.2 fF (P1), 80.5 fF (P1E), 390.7 fF (P2)
+and 44.5 fF (P2E) of pin and wire capacitance, which the flow bench
+writes to ``spice/pincyc_seq_loads.spice`` for the macro. Each gated
+output leaves through a port buffer (sg13g2_buf_1), which gives
+2.76 kohm and a 0.144 ns edge (10 to 90%) into 20 fF at the typical
+Liberty.
+
+5.3 Port nets without wire parasitics
+-------------------------------------
+
+The sign-off timing linked a wrapper around the routed module and read
+the extraction under its instance. OpenSTA left 117 drivers
+unannotated, the phase pins among them, so the phase nets carried no
+wire capacitance and their delays no wire delay. Note 4.4's slacks were
+taken that way. The register clock pins that stand for the switches are
+now added to a flat copy of the routed netlist, so that the extraction
+annotates the nets of the routed design. Only the added registers' own
+outputs and one dummy load of the clock tree stay unannotated.
+
+5.4 Reset test blind to flushed registers
+-----------------------------------------
+
+The reset testbench only looked for unknown outputs. A register left
+without reset (``done_q``) is loaded by the phases while ``rst_n`` is
+held, so it never showed. The testbench now applies a reset pulse of
+0.5 ns between phase edges in each of the 72 phase states of a
+conversion, after a conversion that leaves the registers away from
+their reset values. Every output must then hold its reset value from
+the pulse until the selects of clock 1 load, with the comparators
+unresolved. The test case ``tests/cases/reset_done_unreset.patch``
+takes the reset from ``done_q`` in a copy of the RTL, and the test sees
+``drdy`` leave its reset value. A check for unknown outputs alone sees
+nothing on the same copy.

@@ -126,11 +126,23 @@ made in the same run, and its noise terms are .noise estimates.
 | strobe_early, strobe_late (own) | 150 to 355 ns | phase_gen | every corner | 233.6 ns (ff_cold) to 266.1 ns (ss_cold) | met | schematic |
 | phase_gap (own) | 10 ns | phase_gen | ff_cold | 13.3 ns | met | schematic |
 | early_lead (own) | 3 ns | phase_gen | ff_cold | 4.34 ns | met | schematic |
+| logic_bench | 0 failures | logic | one run | 0 | met | RTL in Icarus |
+| logic_reset | 0 outputs | logic | one run | 0 | met | RTL in Icarus |
+| flow_violations | 0 | flow | one run | 0 | met | routed |
+| flow_setup_slack | 0 ns | flow | slow | 1.427 ns | met | routed and extracted |
+| flow_hold_slack | 0 ns | flow | fast | 0.056 ns | met | routed and extracted |
+| flow_phase_gates (own) | 0 outputs | flow | slow, fast | 0 | met | routed and extracted |
+| flow_phase_skew (own) | 2 ns | flow | slow | 1.233 ns | met | routed and extracted |
 
 With the words found on the typical model (trim1 = -10, trim2 = -2, in
 `pincyc/typical_trim.json`) every code of `convert` at tt lies within
-1 LSB of ideal (`signoff sim`, tt, MDAC extracted). The rows of the logic and the flow
-are not measured yet.
+1 LSB of ideal (`signoff sim`, tt, MDAC extracted). The logic and flow
+rows come from one run each of their benches. The flow's timing uses
+the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a
+5% derate. The kit has no slow cold Liberty, so the logic delays of
+ss_cold are not timed. The routed load of each input net of
+`pincyc_seq` is written by the flow bench to
+`spice/pincyc_seq_loads.spice` for the macro.
 The drawn MDAC and OTA are clean in DRC and match their schematics in
 LVS in `signoff/mdac.toml` and `signoff/ota.toml`. The MDAC covers
 169,382 um2 with 8.84 pF of extracted wiring, of which 6.27 pF lie in
