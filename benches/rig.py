@@ -226,12 +226,12 @@ def cmfb_preset(vctrl, vocm):
 def transient(stop_ns, step, data, probes, print_ns=2):
     """Transient to stop_ns, writing the probes to data as a table.
 
-    ngspice drops trtol to 1 once a deck holds XSPICE devices; the bridges of the
-    macro carry only logic levels, so trtol keeps its default of 7 as in the runs
-    with bench phases.
+    A deck with the macro's bridges runs at ngspice's trtol of 1 for XSPICE
+    decks. At trtol 7 the steps across a strobe edge were long enough to hold
+    a StrongARM latch at its balance point, because its nodes carry less charge
+    than chgtol, and both comparators then read high.
     """
-    return f""".option xtrtol=7
-.tran {print_ns}n {stop_ns:.3f}n 0 {step}
+    return f""".tran {print_ns}n {stop_ns:.3f}n 0 {step}
 .control
 set num_threads=1
 set wr_singlescale

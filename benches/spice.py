@@ -73,10 +73,16 @@ def run_steps(write_deck, deck, log, outputs, costs=None):
         try:
             run(deck, log, outputs, costs)
             return attempt
-        except StepError:
-            # ngspice's own words would void the run when signoff reads this output
+        except StepError as error:
+            # ngspice's own words would void the run when signoff reads this output, so only
+            # the time of the stop is printed, and the log of the attempt is kept beside the deck
             extra = f" and {option}" if option else ""
-            print(f"{deck}: attempt {attempt} with a {limit} step limit{extra} did not finish", file=sys.stderr)
+            stopped = re.search(r"time\s*=\s*([-+0-9.eE]+)", str(error))
+            where = f", stopped at {float(stopped.group(1)) * 1e6:.4f} us" if stopped else ""
+            if Path(log).exists():
+                Path(log).replace(Path(f"{log}.attempt{attempt}"))
+            print(f"{deck}: attempt {attempt} with a {limit} step limit{extra} did not finish{where}",
+                  file=sys.stderr)
     raise SpiceError(f"{deck}: no step limit of {STEP_LIMITS}, nor {LAST_OPTION}, let ngspice finish")
 
 

@@ -937,3 +937,85 @@ unresolved. The test case ``tests/cases/reset_done_unreset.patch``
 takes the reset from ``done_q`` in a copy of the RTL, and the test sees
 ``drdy`` leave its reset value. A check for unknown outputs alone sees
 nothing on the same copy.
+
+6. Failures met while joining the macro
+=======================================
+
+``spice/pincyc.spice`` joins ``pincyc_core``, ``phase_gen`` and
+``pincyc_seq``. The sequencer runs in Verilator through ngspice's
+``d_cosim``, built by ``make cosim`` from ``rtl/pincyc_cosim.v`` (one
+input vector and three output vectors of 22 bits each). Its inputs are
+read through ``adc_bridge`` at half the supply and its outputs leave
+through ``dac_bridge`` into a kit cell's output stage: two conductances
+of 1/2.76 kohm to VDD and VSS, the drive of the ``sg13g2_buf_1`` that
+the flow puts on every port. The phase and comparator nets carry the
+routed pin and wire capacitance of ``spice/pincyc_seq_loads.spice``.
+The figures of this section come from single conversions of the
+``convert`` deck at tt, run by hand with ngspice from a run folder of
+``signoff sim``, on the flat extraction of the drawn MDAC and the
+schematics of the other cells.
+
+6.1 Operating point with every switch open
+------------------------------------------
+
+The first macro deck found no operating point: gmin and source stepping
+failed and the transient operating point ended in NaN. ``d_cosim``
+presents all-zero outputs until its first event, which comes only after
+its delay, so the operating point was solved with every switch of the
+MDAC open and the summing nodes and plates floating. The same deck with
+the reset levels tied in converged at once. The two-state model also
+never saw a reset held from time zero, because its registers act on
+edges only. Two changes mend it. The wrapper arms a latch at the first
+rise of ``clk`` and holds ``rst_n`` high until then, which gives a held
+reset its falling edge before the operating point is solved. Outputs
+whose reset level is high (``ORST``, ``DACZ`` and the ``CMI``, ``SUM``
+and ``HLD`` controls of every piece) leave the wrapper inverted and come
+back through inverting bridges, so the all-zero outputs before the
+first event already are the reset state. A test checks that the
+inverted set equals the model sequencer's reset levels.
+
+6.2 Comparators held at their balance point
+-------------------------------------------
+
+With the bench's strobe gone, a conversion of -0.498 V gave code 331.
+In clock 2 the high comparator's latch nodes stayed at 0.593 and
+0.619 V through the strobe, with 0.5 V of differential input. ngspice
+lowers trtol to 1 in a deck with XSPICE devices, and the deck had set
+it back to the default 7 (``xtrtol=7``) to save time points. The
+latch's nodes carry less charge than chgtol (1e-14 C), so the step
+control did not see them regenerate, and steps of a few hundred
+picoseconds across the strobe edge, which phase_gen now makes without a
+breakpoint, held the latch at its balance point. trtol of 3 gave the
+same fault and trtol of 2 stopped at a strobe. trtol of 1 and
+chgtol of 1e-15 at trtol 7 both gave the right decisions (code 3
+against 2) at about the same cost, 15,165 to 16,223 time points
+against 8,573 at trtol 7. A breakpoint at the strobe's crossing from an
+extra sense bridge did not help (8,747 time points, both comparators
+still high). The benches keep ngspice's trtol of 1 for decks with
+XSPICE devices.
+
+6.3 A keeper in phase_gen that stopped the transient
+----------------------------------------------------
+
+Five of the first ten conversions at tt stopped with a collapsed time
+step and were rerun with a 7 ns step limit. One of them stopped at
+1.91567 us, as STROBE began to rise in a reset clock, with no node
+named. The keeper MR4 on the strobe's ramp node closed a regenerative
+loop through three inverters to give STROBE a sharp edge. The same deck
+without MR4 ran through that point, and the bridge settings of note 6.4
+changed nothing there. MR4 is taken out, and the three inverters after
+the ramp node sharpen STROBE. The ``phase_gen`` bench then gave STROBE
+233.3 ns (ff_cold) to 265.8 ns (ss_cold) after CLK, a gap of 13.3 ns
+and an early lead of 4.34 ns at least, every row met as before.
+
+6.4 Comparator outputs read by the bridges
+------------------------------------------
+
+Without MR4 another conversion still stopped at 1.07784 us, as STROBE
+left 0 V in clock 1, with no node named. The same deck ran through with
+``UP`` and ``DN`` left out of the input bridges, with a 100 ps delay on
+every input bridge in place of 10 ps, or with a hysteresis from 0.3 to
+0.7 of the supply. The mechanism inside ngspice's event scheduling was
+not traced. The inputs now read their nets 100 ps late, about the
+delay of the kit gate that takes them in the routed sequencer, and keep
+a single threshold at half the supply.

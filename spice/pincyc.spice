@@ -51,8 +51,8 @@ abridge_inv [ d_orst d_acmi0 d_asum0 d_ahld0 d_bcmi0 d_bsum0 d_bhld0 d_acmi1 d_a
 + l_bhld3 l_acmi4 l_asum4 l_ahld4 l_bcmi4 l_bsum4 l_bhld4 l_dacz ] pincyc_edge_inverted
 
 * Each output drives its net like a kit cell's output stage: two
-* conductances of 1/rdrive to VDD and VSS, switched by the bridge
-* level with the cell's own edge, so the drive follows the supply.
+* conductances to VDD and VSS, switched by the bridge level with the
+* cell's own edge, so the drive follows the supply.
 xdrive_sin    l_sin    SIN    VDD VSS pincyc_drive
 xdrive_orst   l_orst   ORST   VDD VSS pincyc_drive
 xdrive_muxs   l_muxs   MUXS   VDD VSS pincyc_drive
@@ -124,15 +124,17 @@ xdrive_drdy   l_drdy   DRDY   VDD VSS pincyc_drive
 .include pincyc_seq_loads.spice
 
 * ---------------- bridge models ----------------
-.model pincyc_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+* Inputs read their nets 100 ps late, as a kit gate would. With 10 ps
+* the bridges on UP and DN stopped the transient at a strobe edge.
+.model pincyc_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model pincyc_edge  dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)
 .model pincyc_edge_inverted dac_bridge (out_low=1 out_high=0 out_undef=0.5 t_rise=20p t_fall=20p)
 .ends pincyc
 
 * ---------------- output stage of a kit cell ----------------
-* rdrive is the slope of an and2_1's output transition against load
-* in the kit's typical Liberty, about 4 ns/pF, over 2.2.
+* Every gated output leaves the routed sequencer through an sg13g2_buf_1,
+* 2.76 kohm at the typical Liberty (spice/pincyc_seq_loads.spice).
 .subckt pincyc_drive CTL OUT VDD VSS
-bup VDD OUT i = v(CTL)*(v(VDD)-v(OUT))/1.6k
-bdn OUT VSS i = (1-v(CTL))*(v(OUT)-v(VSS))/1.6k
+bup VDD OUT i = v(CTL)*(v(VDD)-v(OUT))/2.76k
+bdn OUT VSS i = (1-v(CTL))*(v(OUT)-v(VSS))/2.76k
 .ends pincyc_drive
