@@ -4,6 +4,7 @@
 import contextlib
 import json
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -120,16 +121,9 @@ def stages(folder, header, capacitors, jobs):
 
 
 def with_noise(stages_found, noise):
-    """Noise terms of each set from the .noise estimates, differential volts rms.
-
-    A piece of B leaves at the end of its last amplify phase, so the noise it
-    freezes is the noise across B in the amplify configuration.
-    """
-    found = {}
-    for units, stage in stages_found.items():
-        found[units] = model.replace(stage, amplify_noise_v=noise["amplify"][units],
-                                     hold_noise_v=noise["hold_a"][units], frozen_noise_v=noise["amplify_b"][units])
-    return found
+    """Noise terms of each set from the .noise estimates, differential volts rms."""
+    return {units: model.replace(stage, kept_noise_v=noise["kept"][units], hold_noise_v=noise["hold_a"][units])
+            for units, stage in stages_found.items()}
 
 
 def converter(folder, header, capacitors, jobs, noise=True):
@@ -149,15 +143,23 @@ def converter(folder, header, capacitors, jobs, noise=True):
 def report(name, converter_found, noise=True):
     source = "noise from .noise estimates" if noise else "noise left out"
     print(f"model at {name}: stages fitted to the MDAC runs, {source}", file=sys.stderr)
-    print(" set  ratio     gain  settling    memory  offset_mV  amp_uV hold_uV frozen_uV", file=sys.stderr)
+    print(" set  ratio     gain  settling    memory  offset_mV kept_uV hold_uV", file=sys.stderr)
     for units in model.SETS:
         stage = converter_found.stages[units]
-        print(f"{units:4d} {stage.ratio:.4f} {stage.gain:.5f} {stage.settling:+.5f} {stage.memory:+.5f} "
-              f"{stage.offset_v * 1e3:+9.3f} {stage.amplify_noise_v * 1e6:7.1f} {stage.hold_noise_v * 1e6:7.1f} "
-              f"{stage.frozen_noise_v * 1e6:9.1f}", file=sys.stderr)
+        print(f"{units:4d} {stage.ratio:.5f} {stage.gain:.5f} {stage.settling:+.5f} {stage.memory:+.5f} "
+              f"{stage.offset_v * 1e3:+9.3f} {stage.kept_noise_v * 1e6:7.1f} {stage.hold_noise_v * 1e6:7.1f}",
+              file=sys.stderr)
     print(f"thresholds {converter_found.threshold_high_v * 1e3:+.2f} mV and "
           f"{converter_found.threshold_low_v * 1e3:+.2f} mV, sampling noise "
           f"{converter_found.sampling_noise_v * 1e6:.1f} uV", file=sys.stderr)
+    if noise:
+        temp = float(os.environ.get("SIGNOFF_TEMP", 27))
+        sampling, kept, hold = model.thermal_noise(converter_found.capacitors, temp)
+        alone = model.replace(converter_found, sampling_noise_v=sampling,
+                              stages={units: model.replace(stage, kept_noise_v=kept[units], hold_noise_v=hold[units])
+                                      for units, stage in converter_found.stages.items()})
+        print(f"noise at the input {converter_found.input_noise_v() * 1e6:.1f} uV rms (.noise estimates), "
+              f"kT/C alone {alone.input_noise_v() * 1e6:.1f} uV", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- draws
@@ -168,9 +170,10 @@ def draw(index, corner, trimmed, capacitors):
     noise = np.random.default_rng(NOISE_SEED + index)
     trim1, trim2, used = trim.find_words(trim.on_model(trimmed, trimmed.ratios(values), noise))
     ratios = corner.ratios(values)
-    dnl, inl = model.linearity(model.transfer(corner, trim1, trim2, ratios)[1])
+    found = model.linearity(model.transfer(corner, trim1, trim2, ratios)[1])
     sndr = model.sndr_db(corner.codes(model.tone(), trim1, trim2, ratios, noise))
-    return {"draw": index, "trim1": trim1, "trim2": trim2, "conversions": used, "dnl": dnl, "inl": inl, "sndr": sndr}
+    return {"draw": index, "trim1": trim1, "trim2": trim2, "conversions": used, "dnl": found.dnl, "inl": found.inl,
+            "sndr": sndr, "missing": found.missing, "dnl_first": found.dnl_first, "dnl_last": found.dnl_last}
 
 
 def figures(results):
@@ -180,12 +183,25 @@ def figures(results):
     return dnl_yield, sndr, inl
 
 
+def lowest_words(results):
+    """The draw whose trim words add up lowest, with the DNL of codes 1 and 1022 in it and over all draws."""
+    low = min(results, key=lambda r: (r["trim1"] + r["trim2"], r["draw"]))
+    return (f"most negative word pair: draw {low['draw']}, trim {low['trim1']:+d} {low['trim2']:+d}, "
+            f"DNL {low['dnl_first']:+.3f} LSB at code 1 and {low['dnl_last']:+.3f} LSB at code 1022; "
+            f"lowest words {min(r['trim1'] for r in results):+d} and {min(r['trim2'] for r in results):+d}, "
+            f"worst DNL {max((r['dnl_first'] for r in results), key=abs):+.3f} LSB at code 1 and "
+            f"{max((r['dnl_last'] for r in results), key=abs):+.3f} LSB at code 1022")
+
+
 def main():
     base = spice.run_folder()
     jobs = int(os.environ.get("PINCYC_JOBS", os.cpu_count() or 1))
     capacitors = model.read_capacitors(Path(spice.netlist()).read_text())
-    units = {key: capacitors.units(*key) for key in sorted(capacitors.areas)}
+    units = {key: capacitors.units(*key) for key in sorted(capacitors.sizes)}
     print(f"units read from the netlist: {units}", file=sys.stderr)
+    nominal = capacitors.nominal()
+    print("A over B of each set from the netlist: "
+          + ", ".join(f"{units} units {model.set_ratio(nominal, units):.5f}" for units in model.SETS), file=sys.stderr)
 
     corner = converter(base / "corner", spice.header(), capacitors, jobs)
     report(os.environ.get("SIGNOFF_CORNER", "corner"), corner)
@@ -204,13 +220,20 @@ def main():
 
     results = [draw(index, corner, trimmed, capacitors) for index in range(DRAWS)]
     spice.print_cpu("the model's block runs")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu time of the model bench: {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f} s "
+          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
     for r in results:
         if r["dnl"] > DNL_LIMIT or r["sndr"] < SNDR_LIMIT:
+            missing = f", missing codes {list(r['missing'])}" if r["missing"] else ""
             print(f"draw {r['draw']:3d} misses: |DNL| {r['dnl']:.3f} LSB, SNDR {r['sndr']:.2f} dB, "
-                  f"|INL| {r['inl']:.3f} LSB, trim {r['trim1']:+d} {r['trim2']:+d}", file=sys.stderr)
+                  f"|INL| {r['inl']:.3f} LSB, trim {r['trim1']:+d} {r['trim2']:+d}{missing}", file=sys.stderr)
+    print(lowest_words(results), file=sys.stderr)
     dnl_yield, sndr, inl = figures(results)
     print(f"worst |DNL| {max(r['dnl'] for r in results):.3f} LSB, lowest SNDR "
-          f"{min(r['sndr'] for r in results):.2f} dB over {len(results)} draws", file=sys.stderr)
+          f"{min(r['sndr'] for r in results):.2f} dB over {len(results)} draws, "
+          f"{sum(bool(r['missing']) for r in results)} draws with a missing code", file=sys.stderr)
     print(f"dnl_yield = {dnl_yield:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"inl_lsb = {inl:.3f}")

@@ -17,10 +17,15 @@ BAND_HZ = (1e3, 10e9)
 POINTS_PER_DECADE = 10
 
 # ---------------- cases ----------------
-# (case, kind, units, probes); every probe is one .noise run at the case's operating point
+# (case, kind, units, probes); every probe is one .noise run at the case's operating point.
+# A cycle keeps two noise charges: the one frozen on the summing node when A
+# and the leaving pieces of B open at the end of amplify, and A's own sample of
+# the output in the hold before it. The output of an amplify phase is never
+# sampled by a capacitor that leaves, so it is not a probe.
 CASES = ([("sample", "sample", 16, ("sampling",))]
-         + [(f"amplify{units}", "amplify", units, ("amplify", "amplify_b")) for units in SETS]
-         + [(f"hold{units}", "hold", units, ("hold_a", "hold_b")) for units in SETS])
+         + [(f"amplify{units}", "amplify", units, ("kept",)) for units in SETS]
+         + [(f"hold{units}", "hold", units, ("hold_a",)) for units in SETS])
+PROBES = ("kept", "hold_a")
 
 # the case whose point, followed down from 130 C, gives the guesses of every case
 GUESS_CASE = ("amplify", 16)
@@ -97,8 +102,7 @@ def probe_expressions():
     """Differential voltages whose noise is read, side p less side n, keyed by the probe's node."""
     every = range(len(PIECE_UNITS))
     found = {"n_sampling": " - ".join(
-        f"({plates(side, 'a', every)} + {plates(side, 'b', every)})/2" for side in "pn"),
-        "n_amplify": "v(outp) - v(outn)"}
+        f"({plates(side, 'a', every)} + {plates(side, 'b', every)})/2" for side in "pn")}
     for units in SETS:
         pieces = [j for j in every if in_set(j, units)]
         for capacitor in "ab":
@@ -106,13 +110,21 @@ def probe_expressions():
     return found
 
 
-# the probe node of each figure: A or B of the set, the output, or every plate in sample
-PROBE_NODES = {"sampling": "n_sampling", "amplify": "n_amplify", "hold_a": "n_a{units}", "hold_b": "n_b{units}",
-               "amplify_b": "n_b{units}"}
+def kept_units(units):
+    """Units of B left in feedback once the set's amplify phase ends: the next set, or the unit set itself."""
+    if units not in SETS:
+        raise ValueError(f"no set of {units} units")
+    return SETS[min(SETS.index(units) + 1, len(SETS) - 1)]
+
+
+# The charge kept on the summing node is read as the voltage across the pieces
+# of B that stay, which is that charge over their capacitance. The summing
+# node's own parasitic capacitance is left out of it.
+PROBE_NODES = {"sampling": "n_sampling", "kept": "n_b{kept}", "hold_a": "n_a{units}"}
 
 
 def probe_node(probe, units):
-    return PROBE_NODES[probe].format(units=units)
+    return PROBE_NODES[probe].format(units=units, kept=kept_units(units))
 
 
 # ---------------- deck ----------------
@@ -335,7 +347,7 @@ def check_point(case, point, guess):
 
 def collect(totals, cases=CASES):
     """The estimates dict from the rms totals, every value positive and finite."""
-    found = {"sampling": None, "amplify": {}, "hold_a": {}, "hold_b": {}, "amplify_b": {}}
+    found = {"sampling": None, **{probe: {} for probe in PROBES}}
     for case, kind, units, probes in cases:
         for probe in probes:
             value = totals[case, probe]
@@ -374,7 +386,7 @@ def corner_temp(header_path):
 
 
 def estimates(folder):
-    """Differential rms noise in volts, 1 kHz to 10 GHz, of sampling, amplify and hold in every set."""
+    """Differential rms noise in volts, 1 kHz to 10 GHz, of sampling and of what every set keeps."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd, temp = corner_vdd(spice.header()), corner_temp(spice.header())
@@ -398,7 +410,7 @@ def main():
     found = estimates(folder)
     temp = corner_temp(spice.header())
     print(f"sampling_uv = {found['sampling'] * 1e6:.2f}")
-    for probe in ("amplify", "hold_a", "hold_b", "amplify_b"):
+    for probe in PROBES:
         for units in SETS:
             print(f"{probe}_uv_{units} = {found[probe][units] * 1e6:.2f}")
     # against the nominal 32 units a side, which the wcs and bcs corners scale by 1.1 and 0.9

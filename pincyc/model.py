@@ -22,8 +22,11 @@ PLATES = ("ap", "an", "bp", "bn")
 SETS = (16, 8, 4, 2, 1)
 SET_OF_CYCLE = (16, 8, 4, 2, 1, 1, 1, 1, 1, 1)
 
-# cap_cmim matching of one unit, sigma(dC/C) = 1% / sqrt(area in um2)
+# cap_cmim: area and perimeter capacitance, and matching sigma(dC/C) = 1% / sqrt(area in um2)
+AREA_F_UM2 = 1.5e-15
+PERIMETER_F_UM = 40e-18
 MISMATCH_PCT_UM = 1.0
+BOLTZMANN = 1.380649e-23
 
 
 def pieces_of(units):
@@ -41,50 +44,76 @@ def pieces_of(units):
 
 # ---------------------------------------------------------------- capacitors
 
+def capacitance(width_um, length_um):
+    return AREA_F_UM2 * width_um * length_um + PERIMETER_F_UM * 2 * (width_um + length_um)
+
+
 @dataclass
 class Capacitors:
-    """Unit capacitors of every plate and piece, each as its area in um2."""
-    areas: dict = field(default_factory=dict)
+    """cap_cmim devices of every plate and piece, each as its (width, length) in um."""
+    sizes: dict = field(default_factory=dict)
 
     def units(self, plate, piece):
-        return len(self.areas.get((plate, piece), ()))
-
-    def drawn(self, rng, pct_um=MISMATCH_PCT_UM):
-        """Relative capacitance of every unit, one mismatch draw."""
-        found = {}
-        for key, areas in sorted(self.areas.items()):
-            areas = np.asarray(areas, dtype=float)
-            found[key] = 1 + rng.standard_normal(len(areas)) * pct_um / 100 / np.sqrt(areas)
-        return found
+        return len(self.sizes.get((plate, piece), ()))
 
     def nominal(self):
-        return {key: np.ones(len(areas)) for key, areas in self.areas.items()}
+        """Capacitance of every device, in farads."""
+        return {key: np.array([capacitance(w, l) for w, l in sizes]) for key, sizes in self.sizes.items()}
+
+    def drawn(self, rng, pct_um=MISMATCH_PCT_UM):
+        """Capacitance of every device in one mismatch draw."""
+        found = {}
+        for key, sizes in sorted(self.sizes.items()):
+            areas = np.array([w * l for w, l in sizes], dtype=float)
+            spread = rng.standard_normal(len(areas)) * pct_um / 100 / np.sqrt(areas)
+            found[key] = np.array([capacitance(w, l) for w, l in sizes]) * (1 + spread)
+        return found
+
+    def total(self, capacitor, units):
+        """Nominal capacitance of one side's A or B (capacitor "a" or "b") in a set, mean of both sides."""
+        values = self.nominal()
+        return sum(float(np.sum(values.get((f"{capacitor}{side}", piece), ())))
+                   for side in "pn" for piece in pieces_of(units)) / 2
+
+
+SCALES_UM = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+def size_um(text):
+    """A SPICE length in um: 7u, 7.07 (already in um, as extraction writes it) or 7e-6 (metres)."""
+    found = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([unm]?)", text.strip().lower())
+    if not found:
+        raise ValueError(f"no length in {text!r}")
+    value = float(found.group(1))
+    if found.group(2) == "" and value < 1e-3:
+        return value * 1e6
+    return value * SCALES_UM[found.group(2)]
 
 
 def read_capacitors(text):
-    """Unit cap_cmim devices between the plates of each piece, from a netlist.
+    """cap_cmim devices between the plates of each piece, from a netlist.
 
     A plate pair is a top net t<plate><piece> and a bottom net b<plate><piece>,
     as in the MDAC (tap0 and bap0 are A+ of piece 0). Devices on other nets,
     dummies and the CMFB capacitors among them, are left out.
     """
     pattern = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+cap_cmim\b(.*)$", re.I)
-    areas = {}
+    sizes = {}
     for line in text.splitlines():
         found = pattern.match(line.strip())
         if not found:
             continue
         nets = {found.group(1).lower().split(".")[-1], found.group(2).lower().split(".")[-1]}
-        size = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)u?", found.group(3)))
+        given = {name.lower(): value for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", found.group(3))}
         for plate in PLATES:
             for piece in range(len(PIECE_UNITS)):
                 if nets == {f"t{plate}{piece}", f"b{plate}{piece}"}:
-                    if "w" not in size or "l" not in size:
+                    if "w" not in given or "l" not in given:
                         raise ValueError(f"cap_cmim without w and l: {line.strip()}")
-                    areas.setdefault((plate, piece), []).append(float(size["w"]) * float(size["l"]))
-    if not areas:
+                    sizes.setdefault((plate, piece), []).append((size_um(given["w"]), size_um(given["l"])))
+    if not sizes:
         raise ValueError("the netlist holds no capacitor of the MDAC's plates")
-    return Capacitors(areas)
+    return Capacitors(sizes)
 
 
 def set_ratio(values, units):
@@ -118,13 +147,13 @@ class Stage:
     settling: float
     memory: float
     offset_v: float
-    amplify_noise_v: float = 0.0
+    kept_noise_v: float = 0.0
     hold_noise_v: float = 0.0
-    frozen_noise_v: float = 0.0
 
-    # Noise, differential volts rms: the output at the end of amplify, A's
-    # sample of the output at the end of the hold before it, and the charge
-    # that a piece of B freezes when it leaves after this set's last cycle.
+    # Noise, differential volts rms, each counted once: the charge frozen on
+    # the summing node when A and the leaving pieces of B open at the end of
+    # amplify, over the B that stays, and A's sample of the output at the end
+    # of the hold before it.
 
     def residue(self, held, decision, ratio=None, reference=REFERENCE_V):
         r = self.ratio if ratio is None else ratio
@@ -172,7 +201,7 @@ class Converter:
     sampling_noise_v: float = 0.0
 
     def noiseless(self):
-        quiet = {units: replace(stage, amplify_noise_v=0.0, hold_noise_v=0.0, frozen_noise_v=0.0)
+        quiet = {units: replace(stage, kept_noise_v=0.0, hold_noise_v=0.0)
                  for units, stage in self.stages.items()}
         return replace(self, stages=quiet, sampling_noise_v=0.0)
 
@@ -214,16 +243,43 @@ class Converter:
             # noise of the hold phase, which reaches the residue through A alone.
             sampled = gaussian(stage.hold_noise_v) if cycle > 1 else 0.0
             held = stage.residue(held, decision, ratio) + ratio * sampled
-            held = held + gaussian(stage.amplify_noise_v)
-
-            # B's leaving piece freezes the noise it carried
-            if cycle < AMPLIFY_CYCLES and SET_OF_CYCLE[cycle] != stage.units:
-                held = held + gaussian(stage.frozen_noise_v)
+            held = held + gaussian(stage.kept_noise_v)
             seen = held
         return found
 
     def codes(self, vin, trim1=0, trim2=0, ratios=None, rng=None, force=None):
         return adder(self.decisions(vin, ratios, rng, force), trim1, trim2)
+
+
+    def input_noise_v(self):
+        """Thermal noise referred to the input, differential volts rms.
+
+        Each term is divided by the slope of the stages before it: the kept
+        charge of cycle k and A's hold sample in cycle k both reach the
+        residue of cycle k + 1.
+        """
+        power = self.sampling_noise_v ** 2
+        gain = 1.0
+        for cycle in range(1, AMPLIFY_CYCLES + 1):
+            stage = self.stages[SET_OF_CYCLE[cycle - 1]]
+            gain *= (1 - stage.settling) * stage.gain * (1 + stage.ratio) + stage.memory
+            sampled = stage.ratio * stage.hold_noise_v if cycle > 1 else 0.0
+            power += (stage.kept_noise_v ** 2 + sampled ** 2) / gain ** 2
+        return math.sqrt(power)
+
+
+def thermal_noise(capacitors, temp_c):
+    """kT/C of every noise term, differential volts rms, as in the .noise cases.
+
+    Sampling sees A and B of every piece, the kept charge the B of the next
+    set, and A's hold sample the A of its own set; each term has two sides.
+    """
+    def ktc(farads):
+        return math.sqrt(2 * BOLTZMANN * (temp_c + 273.15) / farads)
+
+    kept = {units: ktc(capacitors.total("b", SETS[min(SETS.index(units) + 1, len(SETS) - 1)])) for units in SETS}
+    hold = {units: ktc(capacitors.total("a", units)) for units in SETS}
+    return ktc(capacitors.total("a", SETS[0]) + capacitors.total("b", SETS[0])), kept, hold
 
 
 def adder(decisions, trim1=0, trim2=0):
@@ -240,18 +296,36 @@ def adder(decisions, trim1=0, trim2=0):
 
 # ---------------------------------------------------------------- linearity
 
-def transfer(converter, trim1, trim2, ratios, points_per_lsb=16):
-    """Codes of a fine ramp over the full scale, noiseless."""
+# A tester's histogram ramp runs past full scale on both sides, so that the
+# end codes take the overrange and codes 1 and 1022 get their whole width.
+OVERRANGE_LSB = 8
+
+
+def transfer(converter, trim1, trim2, ratios, points_per_lsb=16, overrange_lsb=OVERRANGE_LSB):
+    """Codes of a fine, noiseless ramp from overrange_lsb below to overrange_lsb above full scale."""
     lsb = FULL_SCALE_V / 1024
-    vin = (np.arange(-512 * points_per_lsb, 512 * points_per_lsb) + 0.5) / points_per_lsb * lsb
+    half = (512 + overrange_lsb) * points_per_lsb
+    vin = (np.arange(-half, half) + 0.5) / points_per_lsb * lsb
     return vin, converter.noiseless().codes(vin, trim1, trim2, ratios)
 
 
-def linearity(codes):
-    """Worst |DNL| and |INL| in LSB from the code histogram of a uniform ramp.
+@dataclass(frozen=True)
+class Linearity:
+    """Worst |DNL| and |INL| in LSB, codes never hit, and the DNL of codes 1 and 1022."""
+    dnl: float
+    inl: float
+    missing: tuple
+    dnl_first: float
+    dnl_last: float
 
-    The end codes are left out, and INL is taken against the line through
-    the first and last transitions.
+
+def linearity(codes):
+    """Linearity from the code histogram of a uniform ramp that runs past both ends.
+
+    The end codes take the overrange and are left out of DNL and INL; INL is
+    taken against the line through the first and last transitions. A code
+    never hit is missing, an end code too, and a missing code counts as a
+    DNL of -1 LSB.
     """
     counts = np.bincount(np.asarray(codes), minlength=1024)[:1024].astype(float)
     inner = counts[1:-1]
@@ -262,7 +336,12 @@ def linearity(codes):
     edges = np.concatenate(([0.0], np.cumsum(inner)))
     line = np.linspace(edges[0], edges[-1], len(edges))
     inl = (edges - line) / width
-    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+    missing = tuple(int(code) for code in np.flatnonzero(counts == 0))
+    worst = float(np.max(np.abs(dnl)))
+    if missing:
+        worst = max(worst, 1.0)
+    return Linearity(dnl=worst, inl=float(np.max(np.abs(inl))), missing=missing,
+                     dnl_first=float(dnl[0]), dnl_last=float(dnl[-1]))
 
 
 # ---------------------------------------------------------------- spectrum
@@ -296,7 +375,8 @@ def sndr_db(codes, cycles=TONE_CYCLES):
 
 def to_dict(converter):
     return {"stages": {str(units): vars(stage).copy() for units, stage in converter.stages.items()},
-            "capacitors": [[plate, piece, areas] for (plate, piece), areas in sorted(converter.capacitors.areas.items())],
+            "capacitors": [[plate, piece, [list(size) for size in sizes]]
+                           for (plate, piece), sizes in sorted(converter.capacitors.sizes.items())],
             "threshold_high_v": converter.threshold_high_v, "threshold_low_v": converter.threshold_low_v,
             "sampling_noise_v": converter.sampling_noise_v}
 
@@ -304,7 +384,8 @@ def to_dict(converter):
 def from_dict(data):
     try:
         stages = {int(units): Stage(**terms) for units, terms in data["stages"].items()}
-        capacitors = Capacitors({(plate, int(piece)): list(areas) for plate, piece, areas in data["capacitors"]})
+        capacitors = Capacitors({(plate, int(piece)): [(float(w), float(l)) for w, l in sizes]
+                                 for plate, piece, sizes in data["capacitors"]})
         found = Converter(stages=stages, capacitors=capacitors, threshold_high_v=float(data["threshold_high_v"]),
                           threshold_low_v=float(data["threshold_low_v"]),
                           sampling_noise_v=float(data["sampling_noise_v"]))

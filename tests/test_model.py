@@ -6,16 +6,17 @@ import pytest
 
 from pincyc import correction, model
 
-UNIT_AREA = 49.0
+UNIT_UM = (7.0, 7.0)
 
 
-def capacitors(missing=None):
-    areas = {}
+def capacitors(missing=None, longer=None):
+    """Unit devices of 7 x 7 um; longer maps (plate, piece) to another (width, length) for that piece."""
+    sizes = {}
     for plate in model.PLATES:
         for piece, units in enumerate(model.PIECE_UNITS):
             count = units - (1 if missing == (plate, piece) else 0)
-            areas[plate, piece] = [UNIT_AREA] * count
-    return model.Capacitors(areas)
+            sizes[plate, piece] = [(longer or {}).get((plate, piece), UNIT_UM)] * count
+    return model.Capacitors(sizes)
 
 
 def ideal(**changes):
@@ -56,16 +57,30 @@ def test_adder_refuses_a_bad_trim_word():
 def test_read_capacitors_counts_units_and_leaves_out_dummies():
     text = "\n".join([
         "X0 bbn1 tbn1 cap_cmim l=7u w=7u",
-        "X1 tbn1 bbn1 cap_cmim l=7u w=7u",
+        "X1 tbn1 bbn1 cap_cmim l=7e-6 w=7e-6 m=1",
         "X2 VSS VSS cap_cmim l=7u w=7u",
-        "X3 tap0 bap0 cap_cmim l=7u w=6u",
+        "X3 tap0 bap0 cap_cmim l=7.07 w=6",
         "X4 cmfb outp cap_cmim l=7u w=7u",
     ])
     caps = model.read_capacitors(text)
     assert caps.units("bn", 1) == 2
+    assert caps.sizes["bn", 1] == [(7.0, 7.0), pytest.approx((7.0, 7.0))]
     assert caps.units("ap", 0) == 1
-    assert caps.areas["ap", 0] == [42.0]
+    assert caps.sizes["ap", 0] == [(6.0, 7.07)]
     assert caps.units("an", 0) == 0
+
+
+def test_capacitance_of_a_unit():
+    # 49 um2 at 1.5 fF/um2 and 28 um of edge at 40 aF/um
+    assert model.capacitance(7.0, 7.0) == pytest.approx(74.62e-15)
+    assert model.capacitance(7.0, 7.07) / model.capacitance(7.0, 7.0) == pytest.approx(1.00993, abs=1e-5)
+
+
+def test_read_capacitors_fails_on_a_garbled_size():
+    with pytest.raises(ValueError):
+        model.read_capacitors("X0 bbn1 tbn1 cap_cmim l=7x w=7u\n")
+    with pytest.raises(ValueError):
+        model.read_capacitors("X0 bbn1 tbn1 cap_cmim w=7u\n")
 
 
 def test_read_capacitors_fails_without_plates():
@@ -81,6 +96,18 @@ def test_missing_unit_changes_the_set_ratio():
     assert model.set_ratio(short, 4) == pytest.approx(8 / 7)
     assert model.set_ratio(short, 16) == pytest.approx(32 / 31)
     assert model.set_ratio(short, 1) == pytest.approx(1.0)
+
+
+def test_longer_a_units_lengthen_only_their_sets():
+    caps = capacitors(longer={(plate, piece): (7.0, 7.07) for plate in ("ap", "an") for piece in (0, 1)})
+    values = caps.nominal()
+    step = model.capacitance(7.0, 7.07) / model.capacitance(7.0, 7.0) - 1
+    # piece 1 is half of the 8-unit set's A and three quarters of the 16-unit set's
+    assert model.set_ratio(values, 8) == pytest.approx(1 + step / 2)
+    assert model.set_ratio(values, 16) == pytest.approx(1 + 12 * step / 16)
+    assert model.set_ratio(values, 4) == pytest.approx(1.0)
+    shorter = capacitors(longer={("bp", 1): (7.0, 7.07), ("bn", 1): (7.0, 7.07)}).nominal()
+    assert model.set_ratio(shorter, 8) == pytest.approx(1 / (1 + step / 2))
 
 
 def test_pieces_of_sets():
@@ -120,11 +147,20 @@ def test_gain_error_in_cycle_one_moves_codes_the_right_way():
 
 def test_linearity_of_an_ideal_ramp_and_of_a_missing_code():
     vin, codes = model.transfer(ideal(), 0, 0, None)
-    dnl, inl = model.linearity(codes)
-    assert dnl < 0.01 and inl < 0.01
-    broken = np.where(codes == 600, 601, codes)
-    dnl, inl = model.linearity(broken)
-    assert dnl == pytest.approx(1.0, abs=0.01)
+    assert vin[0] < -0.5 - 7 * correction.LSB_VOLTS and vin[-1] > 0.5 + 7 * correction.LSB_VOLTS
+    found = model.linearity(codes)
+    assert found.dnl < 0.01 and found.inl < 0.01 and found.missing == ()
+    assert abs(found.dnl_first) < 0.01 and abs(found.dnl_last) < 0.01
+    broken = model.linearity(np.where(codes == 600, 601, codes))
+    assert broken.dnl == pytest.approx(1.0, abs=0.01) and broken.missing == (600,)
+
+
+@pytest.mark.parametrize("end", [0, 1023])
+def test_missing_end_code_fails(end):
+    vin, codes = model.transfer(ideal(), 0, 0, None)
+    other = 1 if end == 0 else 1022
+    found = model.linearity(np.where(codes == end, other, codes))
+    assert found.missing == (end,) and found.dnl >= 1.0
 
 
 def test_sndr_of_an_ideal_quantiser_and_coherence():
@@ -132,6 +168,36 @@ def test_sndr_of_an_ideal_quantiser_and_coherence():
     assert model.sndr_db(codes) == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.6)
     with pytest.raises(ValueError):
         model.tone(points=4096, cycles=410)
+
+
+def test_kt_over_c_alone_gives_the_hand_figure():
+    # 2 kT/C of 32 units of 74.6 fF a side in sample, then in cycle k the B of the next
+    # set and A of its own set, divided by 2^k: about 108 uV at 300 K
+    sampling, kept, hold = model.thermal_noise(capacitors(), 300 - 273.15)
+    assert sampling == pytest.approx(58.9e-6, rel=2e-3)
+    assert kept[16] == pytest.approx(model.thermal_noise(capacitors(), 26.85)[2][8], rel=1e-9)
+    quiet = ideal()
+    converter = model.replace(quiet, sampling_noise_v=sampling, stages={
+        units: model.replace(stage, kept_noise_v=kept[units], hold_noise_v=hold[units])
+        for units, stage in quiet.stages.items()})
+    assert converter.input_noise_v() == pytest.approx(108.0e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("term", ["kept", "hold", "sampling"])
+def test_each_noise_term_reaches_the_codes_once(term):
+    # 2 LSB referred to the input from one term alone, then the code spread
+    lsb = correction.LSB_VOLTS
+    quiet = ideal()
+    if term == "sampling":
+        converter = model.replace(quiet, sampling_noise_v=2 * lsb)
+    elif term == "kept":
+        converter = model.replace(quiet, stages={**quiet.stages, 16: model.replace(quiet.stages[16], kept_noise_v=4 * lsb)})
+    else:
+        converter = model.replace(quiet, stages={**quiet.stages, 8: model.replace(quiet.stages[8], hold_noise_v=8 * lsb)})
+    assert converter.input_noise_v() == pytest.approx(2 * lsb)
+    vin = np.random.default_rng(5).uniform(-0.4, 0.4, 6000)
+    spread = np.std(converter.codes(vin, rng=np.random.default_rng(6)).astype(float) - quiet.codes(vin))
+    assert spread == pytest.approx(2.0, rel=0.08)
 
 
 def test_noise_lowers_sndr_and_is_seeded():

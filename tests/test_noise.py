@@ -104,11 +104,24 @@ def test_bottom_plates_subtract():
 
 def test_every_probe_has_its_node():
     expressions = noise.probe_expressions()
-    assert evaluate(expressions["n_amplify"], {"outp": 0.6, "outn": 0.5}) == pytest.approx(0.1)
     for case, kind, units, probes in noise.CASES:
         for probe in probes:
             assert noise.probe_node(probe, units) in expressions
-    assert noise.probe_node("hold_b", 4) == noise.probe_node("amplify_b", 4) == "n_b4"
+    assert noise.probe_node("hold_a", 4) == "n_a4"
+
+
+def test_kept_charge_is_read_on_the_b_that_stays():
+    kept = {units: noise.probe_node("kept", units) for units in noise.SETS}
+    assert kept == {16: "n_b8", 8: "n_b4", 4: "n_b2", 2: "n_b1", 1: "n_b1"}
+    with pytest.raises(ValueError):
+        noise.kept_units(3)
+
+
+def test_each_case_reads_each_charge_once():
+    probes = [probe for *_, probes in noise.CASES for probe in probes]
+    assert probes.count("sampling") == 1
+    assert probes.count("kept") == probes.count("hold_a") == len(noise.SETS)
+    assert len(probes) == 1 + 2 * len(noise.SETS)
 
 
 # ---------------- decks ----------------
@@ -233,19 +246,18 @@ def test_log_known_answer(tmp_path):
     path = write_log(tmp_path / "n.log", value=lambda case, probe: sizes[case] * 1e-6 + len(probe) * 1e-8)
     points, totals = noise.read_log(path)
     assert points["hold4"] == pytest.approx(GOOD_POINT)
-    assert totals["hold4", "hold_b"] == pytest.approx(4.06e-6)
+    assert totals["hold4", "hold_a"] == pytest.approx(4.06e-6)
     found = noise.collect(totals)
     assert found["sampling"] == pytest.approx(16.08e-6)
-    assert found["amplify"] == pytest.approx({units: units * 1e-6 + 7e-8 for units in noise.SETS})
+    assert found["kept"] == pytest.approx({units: units * 1e-6 + 4e-8 for units in noise.SETS})
     assert found["hold_a"][1] == pytest.approx(1.06e-6)
-    assert found["amplify_b"][16] == pytest.approx(16.09e-6)
 
 
 def test_log_missing_or_doubled_result_fails(tmp_path):
     with pytest.raises(spice.SpiceError):
-        noise.read_log(write_log(tmp_path / "a.log", skip=("hold2", "hold_b")))
+        noise.read_log(write_log(tmp_path / "a.log", skip=("hold2", "hold_a")))
     with pytest.raises(spice.SpiceError):
-        noise.read_log(write_log(tmp_path / "b.log", extra=["noise hold2 hold_b 1E-4"]))
+        noise.read_log(write_log(tmp_path / "b.log", extra=["noise hold2 hold_a 1E-4"]))
     with pytest.raises(spice.SpiceError):
         noise.read_log(write_log(tmp_path / "c.log", extra=["noise hold2"]))
     with pytest.raises(spice.SpiceError):
@@ -257,7 +269,7 @@ def test_log_missing_or_doubled_result_fails(tmp_path):
 def test_nan_zero_or_negative_noise_fails(tmp_path):
     for bad in (math.nan, 0.0, -1e-4, math.inf):
         totals = noise.read_log(write_log(tmp_path / "n.log"))[1]
-        totals["amplify4", "amplify"] = bad
+        totals["amplify4", "kept"] = bad
         with pytest.raises(spice.SpiceError):
             noise.collect(totals)
 
@@ -291,16 +303,16 @@ def test_estimates_from_stand_in_runs(corner, monkeypatch):
         if "guess" in str(deck):
             guess_raw(outputs[0], [130, 127.5, 125])
         else:
-            write_log(log, value=lambda case, probe: 2e-4 if probe == "amplify" else 5e-5)
+            write_log(log, value=lambda case, probe: 2e-4 if probe == "kept" else 5e-5)
         for path in outputs:
             assert path.exists()
 
     monkeypatch.setattr(spice, "run", run)
     found = noise.estimates(corner / "run")
     assert found["sampling"] == 5e-5
-    assert found["amplify"] == dict.fromkeys(noise.SETS, 2e-4)
-    assert set(found) == {"sampling", "amplify", "hold_a", "hold_b", "amplify_b"}
-    assert all(set(found[key]) == set(noise.SETS) for key in ("amplify", "hold_a", "hold_b", "amplify_b"))
+    assert found["kept"] == dict.fromkeys(noise.SETS, 2e-4)
+    assert found["hold_a"] == dict.fromkeys(noise.SETS, 5e-5)
+    assert set(found) == {"sampling", "kept", "hold_a"}
 
 
 def test_estimates_fail_on_a_false_point(corner, monkeypatch):

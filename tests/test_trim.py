@@ -22,7 +22,7 @@ def test_ideal_converter_needs_no_trim():
     assert trim.find_words(on_model(ideal())) == (0, 0, 64)
 
 
-@pytest.mark.parametrize("error1, error2", [(0.004, -0.006), (-0.006, 0.004)])
+@pytest.mark.parametrize("error1, error2", [(0.006, -0.004), (-0.004, 0.006)])
 def test_words_follow_the_weight_errors(error1, error2):
     # A ratio A/B of 1 + e moves a cycle's DAC step by e Vref, so its weight
     # by 256 e or 128 e LSB. Cycle 1 is weighed by the back end of cycle 2,
@@ -32,9 +32,20 @@ def test_words_follow_the_weight_errors(error1, error2):
     assert used <= trim.LIMIT
     assert trim1 == pytest.approx(16 * (256 * error1 + 128 * error2), abs=6)
     assert trim2 == pytest.approx(16 * 128 * error2, abs=3)
-    untrimmed = model.linearity(model.transfer(converter, 0, 0, None)[1])[0]
-    trimmed = model.linearity(model.transfer(converter, trim1, trim2, None)[1])[0]
-    assert untrimmed > 0.9 and trimmed < 0.4
+    untrimmed = model.linearity(model.transfer(converter, 0, 0, None)[1]).dnl
+    trimmed = model.linearity(model.transfer(converter, trim1, trim2, None)[1])
+    assert untrimmed > 0.9 and trimmed.dnl < 0.4 and not trimmed.missing
+
+
+def test_short_weights_leave_code_0_missing():
+    # both weights 0.5% short: the words add up to -16 or less and only the
+    # all -1 pattern reaches below code 1, so code 0 is never hit
+    converter = ideal(s16=stage(16, 0.995), s8=stage(8, 0.995))
+    trim1, trim2, used = trim.find_words(on_model(converter))
+    assert trim1 + trim2 < -12
+    found = model.linearity(model.transfer(converter, trim1, trim2, None)[1])
+    assert 0 in found.missing
+    assert found.dnl >= 1.0
 
 
 def test_words_outside_the_range_fail():
