@@ -107,7 +107,24 @@ def probe_expressions():
         pieces = [j for j in every if in_set(j, units)]
         for capacitor in "ab":
             found[f"n_{capacitor}{units}"] = " - ".join(plates(side, capacitor, pieces) for side in "pn")
+        found[f"n_k{units}"] = " - ".join(kept_charge(side, units) for side in "pn")
     return found
+
+
+def kept_charge(side, units):
+    """Charge that stays on one side's summing node after the set's amplify phase, over the B that stays.
+
+    The summing node's whole charge is fixed from S on, so what stays is the
+    negative of what A and the leaving pieces of B take with them. Their
+    plate voltages are probed, which leaves the node's own parasitic
+    capacitance out of the sum and in the figure.
+    """
+    staying = [j for j in range(len(PIECE_UNITS)) if in_set(j, kept_units(units))]
+    leaving = [j for j in range(len(PIECE_UNITS)) if in_set(j, units) and j not in staying]
+    terms = [f"{PIECE_UNITS[j]}*(v(xmdac.t{capacitor}{side}{j}) - v(xmdac.b{capacitor}{side}{j}))"
+             for capacitor, pieces in (("a", [j for j in range(len(PIECE_UNITS)) if in_set(j, units)]),
+                                       ("b", leaving)) for j in pieces]
+    return f"({' + '.join(terms)})/{sum(PIECE_UNITS[j] for j in staying)}"
 
 
 def kept_units(units):
@@ -117,14 +134,11 @@ def kept_units(units):
     return SETS[min(SETS.index(units) + 1, len(SETS) - 1)]
 
 
-# The charge kept on the summing node is read as the voltage across the pieces
-# of B that stay, which is that charge over their capacitance. The summing
-# node's own parasitic capacitance is left out of it.
-PROBE_NODES = {"sampling": "n_sampling", "kept": "n_b{kept}", "hold_a": "n_a{units}"}
+PROBE_NODES = {"sampling": "n_sampling", "kept": "n_k{units}", "hold_a": "n_a{units}"}
 
 
 def probe_node(probe, units):
-    return PROBE_NODES[probe].format(units=units, kept=kept_units(units))
+    return PROBE_NODES[probe].format(units=units)
 
 
 # ---------------- deck ----------------

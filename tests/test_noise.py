@@ -110,11 +110,23 @@ def test_every_probe_has_its_node():
     assert noise.probe_node("hold_a", 4) == "n_a4"
 
 
-def test_kept_charge_is_read_on_the_b_that_stays():
-    kept = {units: noise.probe_node("kept", units) for units in noise.SETS}
-    assert kept == {16: "n_b8", 8: "n_b4", 4: "n_b2", 2: "n_b1", 1: "n_b1"}
+def test_kept_charge_is_what_a_and_the_leaving_b_take_away():
+    assert {units: noise.kept_units(units) for units in noise.SETS} == {16: 8, 8: 4, 4: 2, 2: 1, 1: 1}
     with pytest.raises(ValueError):
         noise.kept_units(3)
+    expressions = noise.probe_expressions()
+    assert noise.probe_node("kept", 16) == "n_k16"
+    # 1 mV across every A plate of side p and across B's piece 0 (8 units), over the 8 units of B that stay
+    volts = plate_volts(lambda capacitor, side, j: 1e-3 if side == "p" and (capacitor == "a" or j == 0) else 0.0)
+    assert evaluate(expressions["n_k16"], volts) == pytest.approx((16 + 8) * 1e-3 / 8)
+    # B's staying pieces and the other side's plates
+    volts = plate_volts(lambda capacitor, side, j: 1e-3 if capacitor == "b" and j > 0 else 0.0)
+    assert evaluate(expressions["n_k16"], volts) == 0
+    volts = plate_volts(lambda capacitor, side, j: 1e-3 if side == "n" and capacitor == "a" and j == 4 else 0.0)
+    # the unit set keeps all of B, and loses only its A
+    assert evaluate(expressions["n_k1"], volts) == pytest.approx(-1e-3)
+    assert evaluate(expressions["n_k2"], volts) == pytest.approx(-1e-3)
+    assert evaluate(expressions["n_k4"], volts) == pytest.approx(-0.5e-3)
 
 
 def test_each_case_reads_each_charge_once():
