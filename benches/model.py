@@ -6,29 +6,13 @@ import json
 import os
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from pincyc import model, trim
 
-from . import settle, spice
-
-# ---------------- block runs of the stages ----------------
-# Four conversions with driven decisions walk the residue round 0.1, 0.2,
-# 0.4 and 0.3 V (d = 0, 0, +1, +1), one of them two cycles later than the
-# other, and their mirror images. Every cycle then sees d = 0 and d = +/-1 at
-# two levels and both signs, which fixes slope, DAC step and offset of its set.
-WALK = (0, 0, +1, +1) * 3
-STIMULI = (
-    (0.1,  WALK[0:10]),
-    (0.4,  WALK[2:12]),
-    (-0.1, tuple(-d for d in WALK[0:10])),
-    (-0.4, tuple(-d for d in WALK[2:12])),
-)
-SETTLED = 2
-PAIRS = [(conversion, cycle) for conversion in range(len(STIMULI)) for cycle in range(1, model.AMPLIFY_CYCLES + 1)]
+from . import fits, spice
 
 # ---------------- trim conditions and draws ----------------
 TRIM_TEMP = 27
@@ -77,46 +61,17 @@ def at_trim_conditions():
 
 # ---------------------------------------------------------------- stages
 
-def cycles(values, stimuli=STIMULI, limit=settle.MEASURED_LIMIT_V):
-    """(held, decision, next held) of every cycle, by set, up to each conversion's first output off range."""
-    found = {units: [] for units in model.SETS}
-    for conversion, (vin, decisions) in enumerate(stimuli):
-        held = vin
-        for cycle, decision in enumerate(decisions, 1):
-            after = values[("hold", conversion, cycle)]
-            if not np.isfinite(after):
-                raise ValueError(f"output of conversion {conversion} cycle {cycle} is not a number")
-            if abs(after) > limit:
-                break
-            found[model.SET_OF_CYCLE[cycle - 1]].append((held, decision, after))
-            held = after
-    return found
-
-
-def paired(fast, settled):
-    """Cycles that both runs kept, in the same order."""
-    found = {}
-    for units in model.SETS:
-        count = min(len(fast[units]), len(settled[units]))
-        found[units] = (fast[units][:count], settled[units][:count])
-    return found
-
-
-def simulate(folder, slow, header):
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.run_steps(lambda step: settle.deck(folder, slow, step, STIMULI, header), folder / "settle.sp",
-                    folder / "settle.log", [folder / "settle.dat"])
-    return settle.outputs(folder / "settle.dat", slow, PAIRS, STIMULI)
-
-
-def stages(folder, header, capacitors, jobs):
-    """Stages of every set from a 1.2 MHz run and a settled run of the MDAC."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        fast, settled = pool.map(lambda slow: simulate(folder / f"clock_{slow}", slow, header), (1, SETTLED))
+def stages(folder, header, capacitors, thresholds):
+    """Stages of every set from one deck of the MDAC with its comparators, at 1.2 MHz and settled."""
+    values, attempts, effort = fits.simulate(folder / "fits", header)
+    fast, settled = fits.cycles(values, thresholds)
     nominal = capacitors.nominal()
-    found = {}
-    for units, (fast_cycles, settled_cycles) in paired(cycles(fast), cycles(settled)).items():
-        found[units] = model.fit_stage(units, model.set_ratio(nominal, units), fast_cycles, settled_cycles)
+    found = model.fit_stages({units: model.set_ratio(nominal, units) for units in model.SETS}, fast, settled)
+    counts = ", ".join(f"{units} units {sum(model.SET_OF_CYCLE[c.cycle - 1] == units for c in fast)}"
+                       f"+{sum(model.SET_OF_CYCLE[c.cycle - 1] == units for c in settled)}" for units in model.SETS)
+    print(f"stage fits from {counts} cycles (1.2 MHz + settled), {attempts} attempt(s), "
+          f"{effort['points']} time points ({effort['rejected']} rejected), {effort['iterations']} iterations",
+          file=sys.stderr)
     return found
 
 
@@ -126,13 +81,14 @@ def with_noise(stages_found, noise):
             for units, stage in stages_found.items()}
 
 
-def converter(folder, header, capacitors, jobs, noise=True):
+def converter(folder, header, capacitors, noise=True):
     """The model at one condition, every parameter from runs made here."""
     from . import noise as noise_runs, thresholds
     folder.mkdir(parents=True, exist_ok=True)
-    found = stages(folder, header, capacitors, jobs)
     with header_of(header):
         high, low = thresholds.estimates(folder / "thresholds")
+    found = stages(folder, header, capacitors, (high, low))
+    with header_of(header):
         estimates = noise_runs.estimates(folder / "noise") if noise else None
     if estimates is None:
         return model.Converter(stages=found, capacitors=capacitors, threshold_high_v=high, threshold_low_v=low)
@@ -143,12 +99,14 @@ def converter(folder, header, capacitors, jobs, noise=True):
 def report(name, converter_found, noise=True):
     source = "noise from .noise estimates" if noise else "noise left out"
     print(f"model at {name}: stages fitted to the MDAC runs, {source}", file=sys.stderr)
-    print(" set  ratio     gain  settling    memory  offset_mV kept_uV hold_uV", file=sys.stderr)
+    print(" set   ratio    gain  settling    memory offset_mV  cubic_V-2 kick150_mV kick355_mV fit_uV"
+          " kept_uV hold_uV", file=sys.stderr)
     for units in model.SETS:
         stage = converter_found.stages[units]
         print(f"{units:4d} {stage.ratio:.5f} {stage.gain:.5f} {stage.settling:+.5f} {stage.memory:+.5f} "
-              f"{stage.offset_v * 1e3:+9.3f} {stage.kept_noise_v * 1e6:7.1f} {stage.hold_noise_v * 1e6:7.1f}",
-              file=sys.stderr)
+              f"{stage.offset_v * 1e3:+9.3f} {stage.cubic:+10.5f} {stage.kick_early_v * 1e3:+10.4f} "
+              f"{stage.kick_v * 1e3:+10.4f} {stage.fit_rms_v * 1e6:6.1f} {stage.kept_noise_v * 1e6:7.1f} "
+              f"{stage.hold_noise_v * 1e6:7.1f}", file=sys.stderr)
     print(f"thresholds {converter_found.threshold_high_v * 1e3:+.2f} mV and "
           f"{converter_found.threshold_low_v * 1e3:+.2f} mV, sampling noise "
           f"{converter_found.sampling_noise_v * 1e6:.1f} uV", file=sys.stderr)
@@ -195,7 +153,6 @@ def lowest_words(results):
 
 def main():
     base = spice.run_folder()
-    jobs = int(os.environ.get("PINCYC_JOBS", os.cpu_count() or 1))
     capacitors = model.read_capacitors(Path(spice.netlist()).read_text())
     units = {key: capacitors.units(*key) for key in sorted(capacitors.sizes)}
     print(f"units read from the netlist: {units}", file=sys.stderr)
@@ -203,12 +160,12 @@ def main():
     print("A over B of each set from the netlist: "
           + ", ".join(f"{units} units {model.set_ratio(nominal, units):.5f}" for units in model.SETS), file=sys.stderr)
 
-    corner = converter(base / "corner", spice.header(), capacitors, jobs)
+    corner = converter(base / "corner", spice.header(), capacitors)
     report(os.environ.get("SIGNOFF_CORNER", "corner"), corner)
     if at_trim_conditions():
         trimmed = corner
     else:
-        trimmed = converter(base / "trim", header_at(base, TRIM_TEMP, TRIM_VDD), capacitors, jobs)
+        trimmed = converter(base / "trim", header_at(base, TRIM_TEMP, TRIM_VDD), capacitors)
         report(f"{TRIM_TEMP} C and {TRIM_VDD} V", trimmed)
 
     words = trim.find_words(trim.on_model(trimmed, None, np.random.default_rng(NOISE_SEED)))

@@ -4,6 +4,7 @@
 import math
 import re
 from dataclasses import dataclass, field, replace
+from typing import NamedTuple
 
 import numpy as np
 
@@ -132,14 +133,20 @@ def set_ratio(values, units):
 class Stage:
     """One capacitor set in its own bias state.
 
-    The residue of a cycle, from the held residue h and the decision d, is
+    The residue of a cycle, from the held residue h, the decision d and the
+    comparators' own decision c on h, is
 
-        h' = (1 - settling) * gain * ((1 + r) h - r d Vref) + memory * h + offset
+        y = (1 + r) h - r d Vref
+        h' = (1 - settling) * gain * y + memory * h + offset + cubic * y^3 + kick * c
 
     with r = A/B from the capacitors, gain the closed-loop loss of finite OTA
     gain and parasitic capacitance, settling the share of the step left at
     the end of the phase, memory the part of the previous output that this
-    leaves, and offset the OTA offset and charge injection together.
+    leaves, offset the OTA offset and charge injection together, cubic the
+    OTA's odd nonlinearity, and kick what the comparators' kickback leaves on
+    A's sample (on A's and B's in cycle 1) as it reaches the next residue,
+    with the strobe at the late end of its window. c equals d except where
+    the decision is forced, as in the trim procedure.
     """
     units: int
     ratio: float
@@ -147,6 +154,10 @@ class Stage:
     settling: float
     memory: float
     offset_v: float
+    cubic: float = 0.0
+    kick_v: float = 0.0
+    kick_early_v: float = 0.0
+    fit_rms_v: float = 0.0
     kept_noise_v: float = 0.0
     hold_noise_v: float = 0.0
 
@@ -155,38 +166,130 @@ class Stage:
     # amplify, over the B that stays, and A's sample of the output at the end
     # of the hold before it.
 
-    def residue(self, held, decision, ratio=None, reference=REFERENCE_V):
+    def residue(self, held, decision, ratio=None, own=None, reference=REFERENCE_V):
         r = self.ratio if ratio is None else ratio
         ideal = (1 + r) * held - r * decision * reference
-        return (1 - self.settling) * self.gain * ideal + self.memory * held + self.offset_v
+        own = decision if own is None else own
+        return ((1 - self.settling) * self.gain * ideal + self.memory * held + self.offset_v
+                + self.cubic * ideal ** 3 + self.kick_v * own)
 
 
-def fit_stage(units, ratio, fast, settled):
-    """A stage from simulated cycles, each (held, decision, next held) at 1.2 MHz and settled.
+class Cycle(NamedTuple):
+    """One simulated amplify cycle.
 
-    The settled cycles give the gain and offset of finite OTA gain, the
-    1.2 MHz cycles the same with incomplete settling.
+    held is the output that A sampled (VIN in cycle 1), after the output at
+    the end of the next hold, own and after_own the comparators' own
+    decisions on the two, early whether the strobe came at the early end of
+    its window.
     """
-    fast_terms = _linear_fit(fast)
-    settled_terms = _linear_fit(settled)
-    slope, dac, offset = fast_terms
-    settled_dac = settled_terms[1]
-    gain = settled_dac / (ratio * REFERENCE_V)
-    settling = 1 - dac / settled_dac
-    memory = slope - (1 - settling) * gain * (1 + ratio)
-    return Stage(units=units, ratio=ratio, gain=gain, settling=settling, memory=memory, offset_v=offset)
+    cycle: int
+    held: float
+    decision: int
+    own: int
+    early: bool
+    after: float
+    after_own: int
 
 
-def _linear_fit(cycles):
-    """next = slope * held - dac * decision + offset, by least squares."""
-    rows = np.array([[held, -decision, 1.0] for held, decision, _ in cycles], dtype=float)
-    values = np.array([after for _, _, after in cycles], dtype=float)
-    if len(cycles) < 3 or np.linalg.matrix_rank(rows) < 3:
-        raise ValueError(f"{len(cycles)} cycles do not fix slope, DAC step and offset")
-    terms, *_ = np.linalg.lstsq(rows, values, rcond=None)
-    if not np.all(np.isfinite(terms)) or terms[1] <= 0:
-        raise ValueError(f"no usable fit of the cycles: {terms}")
-    return tuple(float(value) for value in terms)
+GAIN_LEVEL_V = 0.1
+
+# Kickback that the end of a hold phase still shows, by the set that samples
+# in it: S for the input phase, the sets for H2 to H10 and end for H11.
+HOLDS = ("S",) + SETS[1:] + ("end",)
+
+
+def hold_of(cycle):
+    """The hold phase that A of an amplify cycle sampled in."""
+    return "S" if cycle == 1 else SET_OF_CYCLE[cycle - 1]
+
+
+def hold_after(cycle):
+    return "end" if cycle == AMPLIFY_CYCLES else SET_OF_CYCLE[cycle]
+
+
+def ideal_output(held, decision, ratio):
+    return (1 + ratio) * held - ratio * decision * REFERENCE_V
+
+
+def fit_stages(ratios, fast, settled):
+    """Stages of every set from the 1.2 MHz cycles of all sets together and the settled ones.
+
+    The output a cycle measures is the charge that B holds plus what the
+    comparators' kickback in that hold phase leaves on the output, e times
+    their own decision. A samples it, B does not, so a cycle's output is
+
+        slope h - dac d + offset + cubic y^3 - e(hold) c + e(next hold) c'
+
+    with y the ideal output and c, c' the comparators' own decisions on h
+    and on the output. In cycle 1 A and B both sample the kicked input, so
+    its term is +k(S) c. The kicks couple neighbouring sets, so every set
+    is fitted at once, each kick at both ends of the strobe window. The
+    settled cycles then give each set's gain, taking offset and cubic term
+    as fitted; their kick has died out by the end of the longer hold.
+    """
+    columns = [(units, term) for units in SETS for term in ("slope", "dac", "offset", "cubic")]
+    columns += [("kick", hold, early) for hold in HOLDS for early in (True, False)]
+    index = {column: number for number, column in enumerate(columns)}
+    rows, values, owners = [], [], []
+    for cycle in fast:
+        units = SET_OF_CYCLE[cycle.cycle - 1]
+        y = ideal_output(cycle.held, cycle.decision, ratios[units])
+        row = np.zeros(len(columns))
+        row[index[units, "slope"]] = cycle.held
+        row[index[units, "dac"]] = -cycle.decision
+        row[index[units, "offset"]] = 1.0
+        row[index[units, "cubic"]] = y ** 3
+        row[index["kick", hold_of(cycle.cycle), cycle.early]] += cycle.own if cycle.cycle == 1 else -cycle.own
+        row[index["kick", hold_after(cycle.cycle), cycle.early]] += cycle.after_own
+        rows.append(row)
+        values.append(cycle.after)
+        owners.append(units)
+    if not rows:
+        raise ValueError("no cycles to fit")
+    rows, values = np.array(rows), np.array(values)
+
+    # a kick no cycle of this stimulus sees stays at zero, unless the model needs it
+    seen = np.any(rows != 0, axis=0)
+    for column in columns:
+        if not seen[index[column]] and not (column[0] == "kick" and column[1] == "end"):
+            raise ValueError(f"no cycle fixes {column}")
+    used = np.flatnonzero(seen)
+    if np.linalg.matrix_rank(rows[:, used]) < len(used):
+        raise ValueError(f"{len(rows)} cycles do not fix the {len(used)} terms of the stages")
+    terms = np.zeros(len(columns))
+    terms[used] = np.linalg.lstsq(rows[:, used], values, rcond=None)[0]
+    if not np.all(np.isfinite(terms)):
+        raise ValueError("no usable fit of the cycles")
+    misses = rows @ terms - values
+
+    found = {}
+    for units in SETS:
+        slope, dac, offset, cubic = (float(terms[index[units, term]]) for term in ("slope", "dac", "offset", "cubic"))
+        if dac <= 0:
+            raise ValueError(f"the {units}-unit set's DAC step {dac} is not positive")
+        ratio = ratios[units]
+        gains = []
+        for cycle in settled:
+            if SET_OF_CYCLE[cycle.cycle - 1] != units:
+                continue
+            y = ideal_output(cycle.held, cycle.decision, ratio)
+            if abs(y) >= GAIN_LEVEL_V:
+                gains.append((cycle.after - offset - cubic * y ** 3) / y)
+        if not gains:
+            raise ValueError(f"no settled cycle of the {units}-unit set reaches {GAIN_LEVEL_V} V")
+        gain = float(np.mean(gains))
+        settling = 1 - dac / (gain * ratio * REFERENCE_V)
+        memory = slope - (1 - settling) * gain * (1 + ratio)
+
+        # the kick as it reaches the next residue: A's sample error times A/B, as slope - 1
+        hold = hold_of(SET_OF_CYCLE.index(units) + 1)
+        scale = 1.0 if hold == "S" else slope - 1
+        kicks = {early: scale * float(terms[index["kick", hold, early]]) for early in (True, False)}
+        mine = np.array(owners) == units
+        found[units] = Stage(units=units, ratio=ratio, gain=gain, settling=settling, memory=memory, offset_v=offset,
+                             cubic=cubic, kick_v=kicks[False], kick_early_v=kicks[True],
+                             fit_rms_v=float(np.sqrt(np.mean(misses[mine] ** 2))))
+    return found
 
 
 # ---------------------------------------------------------------- converter
@@ -230,7 +333,8 @@ class Converter:
         # the comparators see VIN itself in S
         seen = vin
         for cycle in range(1, correction.DECISIONS + 1):
-            decision = self.decide(seen)
+            own = self.decide(seen)
+            decision = own
             if force is not None and force[0] == cycle:
                 decision = np.full(vin.shape, force[1])
             found[cycle - 1] = decision
@@ -242,7 +346,7 @@ class Converter:
             # From cycle 2 on, A holds its own sample of the output, with the
             # noise of the hold phase, which reaches the residue through A alone.
             sampled = gaussian(stage.hold_noise_v) if cycle > 1 else 0.0
-            held = stage.residue(held, decision, ratio) + ratio * sampled
+            held = stage.residue(held, decision, ratio, own) + ratio * sampled
             held = held + gaussian(stage.kept_noise_v)
             seen = held
         return found

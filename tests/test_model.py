@@ -118,23 +118,96 @@ def test_pieces_of_sets():
         model.pieces_of(3)
 
 
-def test_fit_stage_recovers_its_terms():
-    true = model.Stage(units=8, ratio=1.0, gain=0.998, settling=0.003, memory=0.002, offset_v=0.0012)
-    settled = model.Stage(units=8, ratio=1.0, gain=0.998, settling=0.0, memory=0.0, offset_v=0.0008)
-    points = [(0.1, 0), (0.2, 0), (0.4, 1), (0.3, 1), (-0.1, 0), (-0.4, -1)]
-    fast = [(h, d, true.residue(h, d)) for h, d in points]
-    slow = [(h, d, settled.residue(h, d)) for h, d in points]
-    found = model.fit_stage(8, 1.0, fast, slow)
-    assert found.gain == pytest.approx(0.998, abs=1e-9)
-    assert found.settling == pytest.approx(0.003, abs=1e-9)
-    assert found.memory == pytest.approx(0.002, abs=1e-9)
-    assert found.offset_v == pytest.approx(0.0012, abs=1e-12)
+def own_of(level):
+    return 1 if level > 0.125 else -1 if level < -0.125 else 0
 
 
-def test_fit_stage_needs_independent_cycles():
-    collinear = [(1 / 6, 1, 0.0), (-1 / 6, -1, 0.0), (1 / 3, 2, 0.0)]
+def measured(conversions, terms, kicks, ratio=1.0):
+    """Cycles of known stages with the kickback left on each hold's output.
+
+    terms maps a set to (slope, dac, offset, cubic), kicks maps (hold, early)
+    to e, and ("S", early) to the kick of cycle 1 as it reaches x2.
+    """
+    found = []
+    for vin, decisions, early in conversions:
+        held = vin
+        for cycle, decision in enumerate(decisions, 1):
+            slope, dac, offset, cubic = terms[model.SET_OF_CYCLE[cycle - 1]]
+            own = own_of(held)
+            y = model.ideal_output(held, decision, ratio)
+            kick = kicks.get(("S", early), 0.0) if cycle == 1 else -kicks.get((model.hold_of(cycle), early), 0.0)
+            charge = slope * held - dac * decision + offset + cubic * y ** 3 + kick * own
+            after = charge + kicks.get((model.hold_after(cycle), early), 0.0) * own_of(charge)
+            found.append(model.Cycle(cycle, held, decision, own, early, after, own_of(after)))
+            held = after
+    return found
+
+
+CONVERSIONS = [
+    (-0.42, (-1, -1, 0, -1, -1, 1, -1, -1, 0, 0), False),
+    (-0.17, (0, -1, 0, -1, -1, 0, 1, -1, 0, 0), True),
+    (0.10, (0, 0, 1, 1, 1, -1, 0, -1, 0, 1), False),
+    (-0.28, (-1, -1, 1, 1, 0, 0, 1, -1, 0, -1), True),
+    (0.37, (1, 1, 0, -1, 1, 1, 1, 0, -1, -1), False),
+    (-0.25, (-1, 0, 0, 0, 0, 0, 0, 0, 0, 0), True),
+    (-0.21, (0, -1, -1, -1, 1, -1, 1, -1, -1, 0), False),
+    (-0.43, (-1, -1, -1, 1, -1, -1, 0, 0, 0, 0), True),
+]
+SETTLED = [(0.33, (1, 1, 0, -1, -1, 0, 0, 1, 0, 0), False)]
+TERMS = {16: (2.001, 0.4995, 1.2e-3, -0.004), 8: (1.998, 0.5012, 0.2e-3, 0.014), 4: (2.004, 0.4990, -1.2e-3, 0.015),
+         2: (2.002, 0.5003, 4.8e-3, 0.018), 1: (1.995, 0.4980, -0.5e-3, 0.011)}
+
+
+def kicks_of(late, early):
+    found = {("S", False): late, ("S", True): early}
+    for hold in model.HOLDS[1:]:
+        found[hold, False], found[hold, True] = 2 * late, 2 * early
+    return found
+
+
+@pytest.mark.parametrize("late, early", [(0.15e-3, 0.05e-3), (0.05e-3, 0.15e-3)])
+def test_fit_stages_recovers_every_term(late, early):
+    kicks = kicks_of(late, early)
+    settled_terms = {units: (2.0, 0.5, offset, cubic) for units, (slope, dac, offset, cubic) in TERMS.items()}
+    found = model.fit_stages(dict.fromkeys(model.SETS, 1.0), measured(CONVERSIONS, TERMS, kicks),
+                             measured(SETTLED, settled_terms, dict.fromkeys(kicks, 0.0)))
+    for units, (slope, dac, offset, cubic) in TERMS.items():
+        stage = found[units]
+        assert stage.offset_v == pytest.approx(offset, abs=1e-9), units
+        assert stage.cubic == pytest.approx(cubic, abs=1e-6), units
+        step = stage.residue(0.2, 1, 1.0, 0) - stage.residue(0.0, 0, 1.0, 0)
+        assert step == pytest.approx(0.2 * slope - dac + cubic * (-0.1) ** 3, abs=1e-9), units
+        assert stage.gain == pytest.approx(1.0, abs=1e-6), units
+        # the kick as it reaches the next residue: A's sample error times slope - 1
+        scale = 1.0 if units == 16 else slope - 1
+        assert stage.kick_v == pytest.approx(scale * kicks[model.hold_of(model.SET_OF_CYCLE.index(units) + 1), False],
+                                             abs=1e-9), units
+        assert stage.kick_early_v == pytest.approx(scale * kicks[model.hold_of(model.SET_OF_CYCLE.index(units) + 1), True],
+                                                   abs=1e-9), units
+        assert stage.fit_rms_v < 1e-9
+
+
+def test_fit_stages_needs_the_comparators_own_decisions_apart_from_the_driven_ones():
+    # every driven decision is the comparators' own: the kick of a hold and the DAC step are one term
+    natural = []
+    for vin, decisions, early in CONVERSIONS:
+        held, own = vin, []
+        for decision in decisions:
+            own.append(own_of(held))
+            held = 2 * held - own[-1] * 0.5
+        natural.append((vin, tuple(own), early))
     with pytest.raises(ValueError):
-        model.fit_stage(1, 1.0, collinear, collinear)
+        model.fit_stages(dict.fromkeys(model.SETS, 1.0), measured(natural, TERMS, kicks_of(1e-4, 1e-4)),
+                         measured(SETTLED, TERMS, {}))
+
+
+def test_fit_stages_needs_a_settled_cycle_off_zero():
+    fast = measured(CONVERSIONS, TERMS, kicks_of(1e-4, 1e-4))
+    with pytest.raises(ValueError):
+        model.fit_stages(dict.fromkeys(model.SETS, 1.0), fast, [])
+    with pytest.raises(ValueError):
+        model.fit_stages(dict.fromkeys(model.SETS, 1.0), fast,
+                         measured([(0.26, (1,) * 10, False)], TERMS, {}))
 
 
 def test_gain_error_in_cycle_one_moves_codes_the_right_way():

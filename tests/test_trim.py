@@ -48,6 +48,21 @@ def test_short_weights_leave_code_0_missing():
     assert found.dnl >= 1.0
 
 
+@pytest.mark.parametrize("kick_v, width", [(-1e-3, 0.5), (1e-3, -0.5)])
+def test_kickback_escapes_the_trim(kick_v, width):
+    # A kick on x2 that follows the comparators' own d1 is the same in both
+    # conversions of a forced pair, so the words stay at zero, while natural
+    # conversions above the transition at 0.125 V (code 640) move by half the
+    # kick referred to the input, 0.51 LSB, which widens or narrows code 640.
+    kicked = model.Stage(units=16, ratio=1.0, gain=1.0, settling=0.0, memory=0.0, offset_v=0.0, kick_v=kick_v)
+    converter = ideal(s16=kicked)
+    assert trim.find_words(on_model(converter))[:2] == (0, 0)
+    codes = model.transfer(converter, 0, 0, None)[1]
+    dnl = np.bincount(codes, minlength=1024) / 16 - 1
+    assert dnl[640] == pytest.approx(width, abs=0.15)
+    assert model.linearity(codes).dnl == pytest.approx(0.5, abs=0.1)
+
+
 def test_words_outside_the_range_fail():
     converter = ideal(s16=stage(16, 1.1))
     with pytest.raises(trim.TrimError):
