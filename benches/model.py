@@ -96,7 +96,7 @@ def converter(folder, header, capacitors, noise=True):
                            threshold_high_v=high, threshold_low_v=low, sampling_noise_v=estimates["sampling"])
 
 
-def report(name, converter_found, noise=True):
+def report(name, converter_found, temp, noise=True):
     source = "noise from .noise estimates" if noise else "noise left out"
     print(f"model at {name}: stages fitted to the MDAC runs, {source}", file=sys.stderr)
     print(" set   ratio    gain  settling    memory offset_mV  cubic_V-2 kick150_mV kick355_mV fit_uV"
@@ -111,7 +111,6 @@ def report(name, converter_found, noise=True):
           f"{converter_found.threshold_low_v * 1e3:+.2f} mV, sampling noise "
           f"{converter_found.sampling_noise_v * 1e6:.1f} uV", file=sys.stderr)
     if noise:
-        temp = float(os.environ.get("SIGNOFF_TEMP", 27))
         sampling, kept, hold = model.thermal_noise(converter_found.capacitors, temp)
         alone = model.replace(converter_found, sampling_noise_v=sampling,
                               stages={units: model.replace(stage, kept_noise_v=kept[units], hold_noise_v=hold[units])
@@ -161,12 +160,12 @@ def main():
           + ", ".join(f"{units} units {model.set_ratio(nominal, units):.5f}" for units in model.SETS), file=sys.stderr)
 
     corner = converter(base / "corner", spice.header(), capacitors)
-    report(os.environ.get("SIGNOFF_CORNER", "corner"), corner)
+    report(os.environ.get("SIGNOFF_CORNER", "corner"), corner, float(os.environ["SIGNOFF_TEMP"]))
     if at_trim_conditions():
         trimmed = corner
     else:
         trimmed = converter(base / "trim", header_at(base, TRIM_TEMP, TRIM_VDD), capacitors)
-        report(f"{TRIM_TEMP} C and {TRIM_VDD} V", trimmed)
+        report(f"{TRIM_TEMP} C and {TRIM_VDD} V", trimmed, TRIM_TEMP)
 
     words = trim.find_words(trim.on_model(trimmed, None, np.random.default_rng(NOISE_SEED)))
     print(f"trim words of the nominal capacitors: {words[0]:+d} and {words[1]:+d} in {words[2]} conversions",

@@ -810,3 +810,168 @@ trim-words`` had a similar slip: ``signoff sim`` exits non-zero when a
 row is missed, which stopped the target before it copied the setting,
 so the target now checks for the written setting instead of the exit
 status.
+
+4.9 Noise counted twice in every cycle (attempt 2)
+--------------------------------------------------
+
+Attempt 1 added the OTA's output noise at the end of every amplify phase
+and then the noise across B again where a piece of B left, about 334 uV
+referred to the input (design review, section "Review of the corners,
+the drawn MDAC, the model and the logic", R20). Neither voltage is held by a capacitor that
+leaves. What a cycle keeps is the charge frozen on the summing node when
+A and the leaving pieces of B open, and the noise of A's own sample of
+the output in the hold before it. The summing node's whole charge is
+fixed from S on, so the charge that stays is the negative of the charge
+that A and the leaving pieces take away. The noise deck now reads that
+charge from their plate voltages in each amplify case, divided by the B
+that stays, and the voltage across A in each hold case, and the model
+adds each term once. A first probe read the voltage across the B that
+stays instead. It carries the summing node's own parasitic charge, gave
+273 to 710 uV per set and 215 uV at the input, and was dropped.
+
+With kT/C terms alone (32 units a side sampled in S, then in cycle k the
+B of the next set and the A of its own set, divided by 2^k) the model
+gives 108 uV at the input at 300 K, the hand figure of these
+capacitors. The .noise estimates per set at tt are given in the next
+table (model bench at tt, ``make trim-words`` run of note 4.13).
+
+====  ===========  ===========
+set   kept (uV)    hold (uV)
+====  ===========  ===========
+16    136.8        315.7
+8     206.5        362.0
+4     329.8        444.6
+2     525.8        542.2
+1     284.4        716.8
+====  ===========  ===========
+
+With 56.9 uV sampled in S, this is 163 uV referred to the input at tt and
+178 uV at ss_hot, against the 210 uV budget. These are .noise estimates.
+
+4.10 Histogram ramp cut at full scale
+-------------------------------------
+
+The DNL ramp stopped exactly at +/-0.5 V, so codes 1 and 1022 were cut
+short and counted as inner codes. The ramp now runs 8 LSB past full scale
+on both sides, as a tester's histogram does. The end codes take the
+overrange and are left out, and a code that is never hit is reported as
+missing and counts as a DNL of -1 LSB. A rule in the adder alone cannot
+restore the range, because with negative words only the all -1 pattern
+reaches below code 1, so code 1 stays short by 0.25 LSB for every 4 steps
+of the word sum and code 0 goes missing at a sum of -16 or less.
+
+4.11 First two weights long by design
+-------------------------------------
+
+A ratio A/B = 1 + e of a set moves its DAC step by e Vref. Cycle 2's
+weight then moves by 128 e LSB, which is 2048 e steps of 1/16 LSB, and
+cycle 1's by 256 e1 + 128 e2, or 4096 e1 + 2048 e2 steps, since cycle 1
+is weighed by the back end of cycle 2. The words of attempt 1 were -10
+and -2. The spread they must cover is the following.
+
+- Mismatch. A unit is 7 x 7 um (74.6 fF with the kit's 1.5 fF/um2 and
+  40 aF/um), so sigma(dC/C) is 0.143%. A/B of the 8-unit set over both
+  sides (16 A and 16 B units) has a sigma of 0.051%, 1.0 step of trim2.
+  Cycle 1's weight, with the pieces that the two sets share, has 0.057%,
+  2.3 steps of trim1. Three sigma is 3 and 7 steps.
+- The search. It reads codes with 163 uV of noise at the input, which
+  moves the words by about 1 step rms.
+- Corners. The trim is made at 27 C and 1.2 V on each corner's process.
+  The typical words came out at +28 and +11 at tt and +29 and +11 on the
+  ss process (model bench at tt and ss_hot, note 4.13).
+
+A margin of 10 steps on trim2 and about 30 on trim1 covers this. The
+units of A's piece 1 (cycles 1 and 2) are drawn 7.07 um long, +0.99%,
+and those of A's piece 0 (cycle 1 only) 7.04 um, +0.57%, on both sides,
+so that the common centroid is kept. The extraction takes lengths on a
+0.01 um grid, which set 7.04 rather than 7.035 um. Then e2 is 0.50% and
+e1 0.53%, which moves trim2 by +10 and trim1 by +32 steps. The model
+reads A/B from the extracted netlist (1.00532 and 1.00496 for the 16- and
+8-unit sets) and prints it. LVS also matched while a slip in the layout
+script still drew every unit at 7.0 um, so LVS does not show these
+lengths. The ratios that the model prints do.
+
+Over the 200 draws of the model bench the lowest words are +17 and +5 at
+tt and +18 and +5 at ss_hot, and codes 1 and 1022 come out at full width
+(DNL within 0.071 LSB of zero in every draw, no missing code).
+
+4.12 Stage fits with the comparators in place
+---------------------------------------------
+
+The fits of note 4.1 used four residue levels in mirror pairs, which fold
+an odd (cubic) term of the OTA into slope and DAC step with no residual,
+and capacitors in place of the comparators, with no strobe. The
+comparators kick the output in every hold, A samples what is left of the
+kick at the end of the hold, and B does not, so the kick reaches the
+next residue in step with the comparators' own decision. In normal
+conversions that decision is the driven one, but in the trim procedure
+the forced decision differs from it, so the kick escapes the trim words.
+
+The model bench now runs one deck of the MDAC with the ladder and both
+comparators strobed as in the converter. It holds eight conversions at
+1.2 MHz, with inputs that are not mirror pairs, the strobe at 355 ns and
+150 ns in turn, and in some cycles of each set the redundant decision
+rather than the comparators' own. Two of them run all ten cycles, the
+others stop after cycle 4, and a short conversion is the same as a whole
+one up to the end of its last hold. The settled reference is a last
+conversion in the same deck at half the clock rate. All sets are fitted
+at once with a cubic term and the kick of every hold at both ends of the
+strobe window, because a cycle's output shows the kick of the next hold
+as well. The settled cycles give each set's gain. At tt the fits leave
+14.5, 22.5, 108, 98 and 139 uV rms in the 16- to 1-unit sets, and the
+kick reaches the next residue with 0.03, 0.29, 0.55, 0.63 and 0.01 mV at
+355 ns and -0.10, 0.07, 0.38, 0.54 and -0.13 mV at 150 ns. The cubic
+terms are up to 0.026 V^-2, about 2 mV at a 0.42 V output. At ss_hot the
+same fits give -0.05, 0.02, -0.25, -0.27 and 0.52 mV at 355 ns, of
+another sign than at tt for the 4- and 2-unit sets. With eight cycles
+for each of the 16- to 2-unit sets the fits resolve a kick only to a few
+tenths of a mV, about the size that was to be found, and more
+conversions would tighten this at a cost in CPU.
+
+The split between gain and settling rests on one settled cycle per set
+for the 16- to 2-unit sets and takes the offset from the 1.2 MHz fit,
+so it is only indicative. It does not enter the codes, which depend on
+the product of the two. The trim words on the transistors (note 4.6)
+were not run again against these fits.
+
+One deck with eight conversions of the whole length took 43,619 time
+points (6,333 rejected), 141,689 iterations and 545 s of CPU at tt. The
+shortened conversions bring it to 27,305 time points (3,813 rejected),
+88,578 iterations and 344 s. The model bench printed 390 s of CPU at tt,
+against 600 s a corner. At ss_hot it runs its block runs twice, at the
+corner and at 27 C and 1.2 V, and printed 730 s, over the 600 s.
+
+4.13 DNL and SNDR after trim (attempt 2)
+----------------------------------------
+
+The next table gives the model bench's figures with the noise of note
+4.9, the ramp of note 4.10, the longer first two sets of note 4.11 and
+the fits of note 4.12 (``signoff sim signoff/pincyc.toml model`` at each
+corner, on the flat extraction of the drawn MDAC and the schematics of
+bias, ladder and comparators).
+
+=======  =========  ========  =======  =====  =====  =======
+corner   dnl_yield  sndr_db   inl_lsb  trim1  trim2  CPU (s)
+=======  =========  ========  =======  =====  =====  =======
+tt       1.000      58.94     0.808    +28    +11    390
+ss_hot   1.000      58.77     0.557    +29    +11    730
+=======  =========  ========  =======  =====  =====  =======
+
+Both rows are met at the corners run. In attempt 1 the SNDR was held
+down by the model's own noise accounting and the DNL by the ramp and the
+negative words, not by the circuit. ss_cold and ff_cold were not run. Before the fits of note 4.12, the same bench gave dnl_yield 1.000,
+an SNDR of 59.19 dB and an INL of 0.441 LSB at tt (426 s of CPU), and
+1.000, 58.68 dB and 0.548 LSB at ss_hot (729 s). The cubic terms raise
+the INL at tt. The trim words in the table are those of the nominal
+capacitors at 27 C and 1.2 V on the corner's process.
+
+4.14 Planted model fault judged on a patched copy
+-------------------------------------------------
+
+On a copy with ``tests/faults/mdac_missing_unit.patch`` applied, the
+model bench at tt reads 8 A against 7 B units on one side of piece 2
+(A/B of 1.14286, 1.07196 and 1.03775 in the 4-, 8- and 16-unit sets) and
+gives dnl_yield 0.000, an SNDR of 41.71 dB and an INL of 9.75 LSB,
+against 1.000, 58.94 dB and 0.808 LSB without it. The fault now turns
+model_dnl from met to missed at tt. It stays in ``signoff/pending`` until
+a whole CI run has judged it at every corner.

@@ -120,16 +120,19 @@ made in the same run, and its noise terms are .noise estimates.
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
 | model_agreement | 1 LSB | convert | tt | 1 LSB (14 of 16 codes equal) | met | model against MDAC extracted |
-| model_dnl | 95% of draws | model | tt, ss_hot | 80% (tt), 82% (ss_hot) | open | model |
-| model_sndr | 57 dB | model | tt, ss_hot | 56.67 dB (tt), 56.05 dB (ss_hot) | open | model |
-| model_inl (stretch) | 1 LSB | model | tt, ss_hot | 1.36 LSB (tt), 1.09 LSB (ss_hot) | missed | model |
+| model_dnl | 95% of draws | model | tt, ss_hot | 100% (tt), 100% (ss_hot) | met at the corners run | model |
+| model_sndr | 57 dB | model | tt, ss_hot | 58.94 dB (tt), 58.77 dB (ss_hot) | met at the corners run | model |
+| model_inl (stretch) | 1 LSB | model | tt, ss_hot | 0.808 LSB (tt), 0.557 LSB (ss_hot) | met at the corners run | model |
 | strobe_early, strobe_late (own) | 150 to 355 ns | phase_gen | every corner | 233.6 ns (ff_cold) to 266.1 ns (ss_cold) | met | schematic |
 | phase_gap (own) | 10 ns | phase_gen | ff_cold | 13.3 ns | met | schematic |
 | early_lead (own) | 3 ns | phase_gen | ff_cold | 4.34 ns | met | schematic |
 
-With the words found on the typical model (trim1 = -10, trim2 = -2, in
-`pincyc/typical_trim.json`) every code of `convert` at tt lies within
-1 LSB of ideal (`signoff sim`, tt, MDAC extracted). The rows of the logic and the flow
+The first two sets of the capacitor array are now drawn with A/B about
+0.5% above one, so the words found on the typical model are trim1 = +28
+and trim2 = +11 (`pincyc/typical_trim.json`). With the earlier array and
+words (-10 and -2) every code of `convert` at tt lay within 1 LSB of
+ideal (`signoff sim`, tt, MDAC extracted); `convert` has not been run
+with the new array and words. The rows of the logic and the flow
 are not measured yet.
 The drawn MDAC and OTA are clean in DRC and match their schematics in
 LVS in `signoff/mdac.toml` and `signoff/ota.toml`. The MDAC covers
