@@ -937,9 +937,10 @@ were not run again against these fits.
 One deck with eight conversions of the whole length took 43,619 time
 points (6,333 rejected), 141,689 iterations and 545 s of CPU at tt. The
 shortened conversions bring it to 27,305 time points (3,813 rejected),
-88,578 iterations and 344 s. The model bench printed 390 s of CPU at tt,
-against 600 s a corner. At ss_hot it runs its block runs twice, at the
-corner and at 27 C and 1.2 V, and printed 730 s, over the 600 s.
+88,578 iterations and 344 s. The model bench printed 375 and 390 s of
+CPU at tt in two runs with the same time points, against 600 s a corner.
+At ss_hot it runs its block runs twice, at the corner and at 27 C and
+1.2 V, and printed 730 and 817 s, over the 600 s.
 
 4.13 DNL and SNDR after trim (attempt 2)
 ----------------------------------------
@@ -950,12 +951,12 @@ the fits of note 4.12 (``signoff sim signoff/pincyc.toml model`` at each
 corner, on the flat extraction of the drawn MDAC and the schematics of
 bias, ladder and comparators).
 
-=======  =========  ========  =======  =====  =====  =======
+=======  =========  ========  =======  =====  =====  ==========
 corner   dnl_yield  sndr_db   inl_lsb  trim1  trim2  CPU (s)
-=======  =========  ========  =======  =====  =====  =======
-tt       1.000      58.94     0.808    +28    +11    390
-ss_hot   1.000      58.77     0.557    +29    +11    730
-=======  =========  ========  =======  =====  =====  =======
+=======  =========  ========  =======  =====  =====  ==========
+tt       1.000      58.94     0.808    +28    +11    375, 390
+ss_hot   1.000      58.77     0.557    +29    +11    730, 817
+=======  =========  ========  =======  =====  =====  ==========
 
 Both rows are met at the corners run. In attempt 1 the SNDR was held
 down by the model's own noise accounting and the DNL by the ramp and the

@@ -354,7 +354,6 @@ class Converter:
     def codes(self, vin, trim1=0, trim2=0, ratios=None, rng=None, force=None):
         return adder(self.decisions(vin, ratios, rng, force), trim1, trim2)
 
-
     def input_noise_v(self):
         """Thermal noise referred to the input, differential volts rms.
 
