@@ -4,30 +4,15 @@
 import contextlib
 import json
 import os
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from pincyc import model, trim
 
-from . import settle, spice
-
-# ---------------- block runs of the stages ----------------
-# Four conversions with driven decisions walk the residue round 0.1, 0.2,
-# 0.4 and 0.3 V (d = 0, 0, +1, +1), one of them two cycles later than the
-# other, and their mirror images. Every cycle then sees d = 0 and d = +/-1 at
-# two levels and both signs, which fixes slope, DAC step and offset of its set.
-WALK = (0, 0, +1, +1) * 3
-STIMULI = (
-    (0.1,  WALK[0:10]),
-    (0.4,  WALK[2:12]),
-    (-0.1, tuple(-d for d in WALK[0:10])),
-    (-0.4, tuple(-d for d in WALK[2:12])),
-)
-SETTLED = 2
-PAIRS = [(conversion, cycle) for conversion in range(len(STIMULI)) for cycle in range(1, model.AMPLIFY_CYCLES + 1)]
+from . import fits, spice
 
 # ---------------- trim conditions and draws ----------------
 TRIM_TEMP = 27
@@ -76,69 +61,34 @@ def at_trim_conditions():
 
 # ---------------------------------------------------------------- stages
 
-def cycles(values, stimuli=STIMULI, limit=settle.MEASURED_LIMIT_V):
-    """(held, decision, next held) of every cycle, by set, up to each conversion's first output off range."""
-    found = {units: [] for units in model.SETS}
-    for conversion, (vin, decisions) in enumerate(stimuli):
-        held = vin
-        for cycle, decision in enumerate(decisions, 1):
-            after = values[("hold", conversion, cycle)]
-            if not np.isfinite(after):
-                raise ValueError(f"output of conversion {conversion} cycle {cycle} is not a number")
-            if abs(after) > limit:
-                break
-            found[model.SET_OF_CYCLE[cycle - 1]].append((held, decision, after))
-            held = after
-    return found
-
-
-def paired(fast, settled):
-    """Cycles that both runs kept, in the same order."""
-    found = {}
-    for units in model.SETS:
-        count = min(len(fast[units]), len(settled[units]))
-        found[units] = (fast[units][:count], settled[units][:count])
-    return found
-
-
-def simulate(folder, slow, header):
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.run_steps(lambda step: settle.deck(folder, slow, step, STIMULI, header), folder / "settle.sp",
-                    folder / "settle.log", [folder / "settle.dat"])
-    return settle.outputs(folder / "settle.dat", slow, PAIRS, STIMULI)
-
-
-def stages(folder, header, capacitors, jobs):
-    """Stages of every set from a 1.2 MHz run and a settled run of the MDAC."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        fast, settled = pool.map(lambda slow: simulate(folder / f"clock_{slow}", slow, header), (1, SETTLED))
+def stages(folder, header, capacitors, thresholds):
+    """Stages of every set from one deck of the MDAC with its comparators, at 1.2 MHz and settled."""
+    values, attempts, effort = fits.simulate(folder / "fits", header)
+    fast, settled = fits.cycles(values, thresholds)
     nominal = capacitors.nominal()
-    found = {}
-    for units, (fast_cycles, settled_cycles) in paired(cycles(fast), cycles(settled)).items():
-        found[units] = model.fit_stage(units, model.set_ratio(nominal, units), fast_cycles, settled_cycles)
+    found = model.fit_stages({units: model.set_ratio(nominal, units) for units in model.SETS}, fast, settled)
+    counts = ", ".join(f"{units} units {sum(model.SET_OF_CYCLE[c.cycle - 1] == units for c in fast)}"
+                       f"+{sum(model.SET_OF_CYCLE[c.cycle - 1] == units for c in settled)}" for units in model.SETS)
+    print(f"stage fits from {counts} cycles (1.2 MHz + settled), {attempts} attempt(s), "
+          f"{effort['points']} time points ({effort['rejected']} rejected), {effort['iterations']} iterations",
+          file=sys.stderr)
     return found
 
 
 def with_noise(stages_found, noise):
-    """Noise terms of each set from the .noise estimates, differential volts rms.
-
-    A piece of B leaves at the end of its last amplify phase, so the noise it
-    freezes is the noise across B in the amplify configuration.
-    """
-    found = {}
-    for units, stage in stages_found.items():
-        found[units] = model.replace(stage, amplify_noise_v=noise["amplify"][units],
-                                     hold_noise_v=noise["hold_a"][units], frozen_noise_v=noise["amplify_b"][units])
-    return found
+    """Noise terms of each set from the .noise estimates, differential volts rms."""
+    return {units: model.replace(stage, kept_noise_v=noise["kept"][units], hold_noise_v=noise["hold_a"][units])
+            for units, stage in stages_found.items()}
 
 
-def converter(folder, header, capacitors, jobs, noise=True):
+def converter(folder, header, capacitors, noise=True):
     """The model at one condition, every parameter from runs made here."""
     from . import noise as noise_runs, thresholds
     folder.mkdir(parents=True, exist_ok=True)
-    found = stages(folder, header, capacitors, jobs)
     with header_of(header):
         high, low = thresholds.estimates(folder / "thresholds")
+    found = stages(folder, header, capacitors, (high, low))
+    with header_of(header):
         estimates = noise_runs.estimates(folder / "noise") if noise else None
     if estimates is None:
         return model.Converter(stages=found, capacitors=capacitors, threshold_high_v=high, threshold_low_v=low)
@@ -146,18 +96,27 @@ def converter(folder, header, capacitors, jobs, noise=True):
                            threshold_high_v=high, threshold_low_v=low, sampling_noise_v=estimates["sampling"])
 
 
-def report(name, converter_found, noise=True):
+def report(name, converter_found, temp, noise=True):
     source = "noise from .noise estimates" if noise else "noise left out"
     print(f"model at {name}: stages fitted to the MDAC runs, {source}", file=sys.stderr)
-    print(" set  ratio     gain  settling    memory  offset_mV  amp_uV hold_uV frozen_uV", file=sys.stderr)
+    print(" set   ratio    gain  settling    memory offset_mV  cubic_V-2 kick150_mV kick355_mV fit_uV"
+          " kept_uV hold_uV", file=sys.stderr)
     for units in model.SETS:
         stage = converter_found.stages[units]
-        print(f"{units:4d} {stage.ratio:.4f} {stage.gain:.5f} {stage.settling:+.5f} {stage.memory:+.5f} "
-              f"{stage.offset_v * 1e3:+9.3f} {stage.amplify_noise_v * 1e6:7.1f} {stage.hold_noise_v * 1e6:7.1f} "
-              f"{stage.frozen_noise_v * 1e6:9.1f}", file=sys.stderr)
+        print(f"{units:4d} {stage.ratio:.5f} {stage.gain:.5f} {stage.settling:+.5f} {stage.memory:+.5f} "
+              f"{stage.offset_v * 1e3:+9.3f} {stage.cubic:+10.5f} {stage.kick_early_v * 1e3:+10.4f} "
+              f"{stage.kick_v * 1e3:+10.4f} {stage.fit_rms_v * 1e6:6.1f} {stage.kept_noise_v * 1e6:7.1f} "
+              f"{stage.hold_noise_v * 1e6:7.1f}", file=sys.stderr)
     print(f"thresholds {converter_found.threshold_high_v * 1e3:+.2f} mV and "
           f"{converter_found.threshold_low_v * 1e3:+.2f} mV, sampling noise "
           f"{converter_found.sampling_noise_v * 1e6:.1f} uV", file=sys.stderr)
+    if noise:
+        sampling, kept, hold = model.thermal_noise(converter_found.capacitors, temp)
+        alone = model.replace(converter_found, sampling_noise_v=sampling,
+                              stages={units: model.replace(stage, kept_noise_v=kept[units], hold_noise_v=hold[units])
+                                      for units, stage in converter_found.stages.items()})
+        print(f"noise at the input {converter_found.input_noise_v() * 1e6:.1f} uV rms (.noise estimates), "
+              f"kT/C alone {alone.input_noise_v() * 1e6:.1f} uV", file=sys.stderr)
 
 
 # ---------------------------------------------------------------- draws
@@ -168,9 +127,10 @@ def draw(index, corner, trimmed, capacitors):
     noise = np.random.default_rng(NOISE_SEED + index)
     trim1, trim2, used = trim.find_words(trim.on_model(trimmed, trimmed.ratios(values), noise))
     ratios = corner.ratios(values)
-    dnl, inl = model.linearity(model.transfer(corner, trim1, trim2, ratios)[1])
+    found = model.linearity(model.transfer(corner, trim1, trim2, ratios)[1])
     sndr = model.sndr_db(corner.codes(model.tone(), trim1, trim2, ratios, noise))
-    return {"draw": index, "trim1": trim1, "trim2": trim2, "conversions": used, "dnl": dnl, "inl": inl, "sndr": sndr}
+    return {"draw": index, "trim1": trim1, "trim2": trim2, "conversions": used, "dnl": found.dnl, "inl": found.inl,
+            "sndr": sndr, "missing": found.missing, "dnl_first": found.dnl_first, "dnl_last": found.dnl_last}
 
 
 def figures(results):
@@ -180,20 +140,32 @@ def figures(results):
     return dnl_yield, sndr, inl
 
 
+def lowest_words(results):
+    """The draw whose trim words add up lowest, with the DNL of codes 1 and 1022 in it and over all draws."""
+    low = min(results, key=lambda r: (r["trim1"] + r["trim2"], r["draw"]))
+    return (f"most negative word pair: draw {low['draw']}, trim {low['trim1']:+d} {low['trim2']:+d}, "
+            f"DNL {low['dnl_first']:+.3f} LSB at code 1 and {low['dnl_last']:+.3f} LSB at code 1022; "
+            f"lowest words {min(r['trim1'] for r in results):+d} and {min(r['trim2'] for r in results):+d}, "
+            f"worst DNL {max((r['dnl_first'] for r in results), key=abs):+.3f} LSB at code 1 and "
+            f"{max((r['dnl_last'] for r in results), key=abs):+.3f} LSB at code 1022")
+
+
 def main():
     base = spice.run_folder()
-    jobs = int(os.environ.get("PINCYC_JOBS", os.cpu_count() or 1))
     capacitors = model.read_capacitors(Path(spice.netlist()).read_text())
-    units = {key: capacitors.units(*key) for key in sorted(capacitors.areas)}
+    units = {key: capacitors.units(*key) for key in sorted(capacitors.sizes)}
     print(f"units read from the netlist: {units}", file=sys.stderr)
+    nominal = capacitors.nominal()
+    print("A over B of each set from the netlist: "
+          + ", ".join(f"{units} units {model.set_ratio(nominal, units):.5f}" for units in model.SETS), file=sys.stderr)
 
-    corner = converter(base / "corner", spice.header(), capacitors, jobs)
-    report(os.environ.get("SIGNOFF_CORNER", "corner"), corner)
+    corner = converter(base / "corner", spice.header(), capacitors)
+    report(os.environ.get("SIGNOFF_CORNER", "corner"), corner, float(os.environ["SIGNOFF_TEMP"]))
     if at_trim_conditions():
         trimmed = corner
     else:
-        trimmed = converter(base / "trim", header_at(base, TRIM_TEMP, TRIM_VDD), capacitors, jobs)
-        report(f"{TRIM_TEMP} C and {TRIM_VDD} V", trimmed)
+        trimmed = converter(base / "trim", header_at(base, TRIM_TEMP, TRIM_VDD), capacitors)
+        report(f"{TRIM_TEMP} C and {TRIM_VDD} V", trimmed, TRIM_TEMP)
 
     words = trim.find_words(trim.on_model(trimmed, None, np.random.default_rng(NOISE_SEED)))
     print(f"trim words of the nominal capacitors: {words[0]:+d} and {words[1]:+d} in {words[2]} conversions",
@@ -204,13 +176,20 @@ def main():
 
     results = [draw(index, corner, trimmed, capacitors) for index in range(DRAWS)]
     spice.print_cpu("the model's block runs")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu time of the model bench: {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f} s "
+          f"at {os.environ.get('SIGNOFF_CORNER', 'no corner')}", file=sys.stderr)
     for r in results:
         if r["dnl"] > DNL_LIMIT or r["sndr"] < SNDR_LIMIT:
+            missing = f", missing codes {list(r['missing'])}" if r["missing"] else ""
             print(f"draw {r['draw']:3d} misses: |DNL| {r['dnl']:.3f} LSB, SNDR {r['sndr']:.2f} dB, "
-                  f"|INL| {r['inl']:.3f} LSB, trim {r['trim1']:+d} {r['trim2']:+d}", file=sys.stderr)
+                  f"|INL| {r['inl']:.3f} LSB, trim {r['trim1']:+d} {r['trim2']:+d}{missing}", file=sys.stderr)
+    print(lowest_words(results), file=sys.stderr)
     dnl_yield, sndr, inl = figures(results)
     print(f"worst |DNL| {max(r['dnl'] for r in results):.3f} LSB, lowest SNDR "
-          f"{min(r['sndr'] for r in results):.2f} dB over {len(results)} draws", file=sys.stderr)
+          f"{min(r['sndr'] for r in results):.2f} dB over {len(results)} draws, "
+          f"{sum(bool(r['missing']) for r in results)} draws with a missing code", file=sys.stderr)
     print(f"dnl_yield = {dnl_yield:.3f}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"inl_lsb = {inl:.3f}")

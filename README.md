@@ -120,9 +120,9 @@ made in the same run, and its noise terms are .noise estimates.
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
 | model_agreement | 1 LSB | convert | tt | 1 LSB (14 of 16 codes equal) | met | model against MDAC extracted |
-| model_dnl | 95% of draws | model | tt, ss_hot | 80% (tt), 82% (ss_hot) | open | model |
-| model_sndr | 57 dB | model | tt, ss_hot | 56.67 dB (tt), 56.05 dB (ss_hot) | open | model |
-| model_inl (stretch) | 1 LSB | model | tt, ss_hot | 1.36 LSB (tt), 1.09 LSB (ss_hot) | missed | model |
+| model_dnl | 95% of draws | model | tt, ss_hot | 100% (tt), 100% (ss_hot) | met at the corners run | model |
+| model_sndr | 57 dB | model | tt, ss_hot | 58.94 dB (tt), 58.77 dB (ss_hot) | met at the corners run | model |
+| model_inl (stretch) | 1 LSB | model | tt, ss_hot | 0.808 LSB (tt), 0.557 LSB (ss_hot) | met at the corners run | model |
 | strobe_early, strobe_late (own) | 150 to 355 ns | phase_gen | every corner | 233.6 ns (ff_cold) to 266.1 ns (ss_cold) | met | schematic |
 | phase_gap (own) | 10 ns | phase_gen | ff_cold | 13.3 ns | met | schematic |
 | early_lead (own) | 3 ns | phase_gen | ff_cold | 4.34 ns | met | schematic |
@@ -134,9 +134,9 @@ made in the same run, and its noise terms are .noise estimates.
 | flow_phase_gates (own) | 0 outputs | flow | slow, fast | 0 | met | routed and extracted |
 | flow_phase_skew (own) | 2 ns | flow | slow | 1.233 ns | met | routed and extracted |
 
-With the words found on the typical model (trim1 = -10, trim2 = -2, in
-`pincyc/typical_trim.json`) every code of `convert` at tt lies within
-1 LSB of ideal (`signoff sim`, tt, MDAC extracted). The logic and flow
+The first two sets of the capacitor array are drawn with A/B about
+0.5% above one, so the words found on the typical model are trim1 = +28
+and trim2 = +11 (`pincyc/typical_trim.json`). The logic and flow
 rows come from one run each of their benches. The flow's timing uses
 the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a
 5% derate. The kit has no slow cold Liberty, so the logic delays of
