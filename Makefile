@@ -81,7 +81,7 @@ trim-words: netlist layout build/python.stamp
 # outcome in doc/trim_transistors.txt, a failure too.
 trim-transistors: netlist layout cosim build/python.stamp
 	@mkdir -p build/trim
-	{ cat $(CONFIG); printf '\n[[bench]]\nname    = "trim_transistors"\ncommand = "python3 -m benches.trim_transistors"\ncell    = ["bias", "ref_ladder", "comparator", "phase_gen", "ota", "mdac"]\nminutes = 600\n'; } > build/trim/transistors.toml
+	{ cat $(CONFIG); printf '\n[[bench]]\nname    = "trim_transistors"\ncommand = "python3 -m benches.trim_transistors"\ncell    = ["bias", "ref_ladder", "comparator", "dac_ctrl", "ota", "mdac"]\nminutes = 600\n'; } > build/trim/transistors.toml
 	signoff sim build/trim/transistors.toml trim_transistors --corner tt --out build/trim/run > build/trim/run.txt 2>&1; \
 	status=$$?; { echo "make trim-transistors, exit $$status"; cat build/trim/run.txt; \
 	cat build/trim/run/spec/trim_transistors/tt/command.log 2>/dev/null; } > doc/trim_transistors.txt; exit $$status

@@ -13,64 +13,53 @@ from pincyc import model as pincyc_model
 from . import phases, rig, spice, waves
 
 INPUTS = rig.ROOT / "tests" / "cases" / "convert_inputs.csv"
-MACRO = "xpincyc"
+RESET_CLOCKS = 1
 # the MDAC is its flat extraction, where the OTA's node tail is named xota_tail
-TAIL = f"v({MACRO}.xcore.xmdac.xota_tail)"
-SUMMING = (f"v({MACRO}.xcore.xmdac.sump)", f"v({MACRO}.xcore.xmdac.sumn)")
-OUTPUTS = (f"v({MACRO}.outp)", f"v({MACRO}.outn)")
-REGISTER = (f"v({MACRO}.decp)", f"v({MACRO}.decm)")
-PHASES = tuple(f"v({MACRO}.{name})" for name in ("p1e", "p2e", "strobe"))
-PINS = tuple(f"v({name})" for name in rig.DOUT + ["drdy", "clk"])
-
-# switch controls at the MDAC's pins, by the phase that gates them
-PIECES = range(5)
-TOP_PLATE = {f"adac{j}": f"asum{j}" for j in PIECES} | {f"bout{j}": f"bsum{j}" for j in PIECES}
-P1_GATED = ["sin", "muxs"] + [f"{name}{j}" for j in PIECES for name in ("aout", "acmi", "bcmi")]
-P2_GATED = ["dacp", "dacn"] + [f"{name}{j}" for j in PIECES for name in ("adac", "asum", "bsum", "bout")]
-CONTROLS = tuple(f"v({MACRO}.{name})" for name in sorted(set(P1_GATED + P2_GATED)))
-
-PROBES = [*REGISTER, "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)",
-          *OUTPUTS, TAIL, *SUMMING, *PHASES, *PINS, *CONTROLS]
+TAIL = "v(xcore.xmdac.xota_tail)"
+SUMMING = ("v(xcore.xmdac.sump)", "v(xcore.xmdac.sumn)")
+PROBES = ["v(decp)", "v(decm)", "i(vvdd)", "i(vvdda)", "i(vvrefp)", "i(vvrefn)", "i(vvcm)", "v(ibias)",
+          "v(outp)", "v(outn)", TAIL, *SUMMING]
 
 # the transistor codes use the words found on the typical model
 SETTING = trim.typical()
 WORDS = (SETTING["trim1"], SETTING["trim2"])
 
-# The adder's code leaves at the fall of CLK in clock 12 and is read a little later.
-CODE_READ_NS = 15
-TAIL_NS = 20
-
-
-def schedule_of(conversions=1):
-    return phases.Schedule(reset_clocks=rig.RESET_CLOCKS, conversions=conversions)
-
-
-def code_ns(schedule, conversion=0):
-    return schedule.start(phases.CLOCKS, conversion) + schedule.half_ns + CODE_READ_NS
+# The run stops once the last decision is read, so the reset clocks at the end
+# of the conversion are left out of the power average, which they would lower.
+TAIL_NS = 10
 
 
 def stop_ns(schedule):
-    return float(code_ns(schedule)) + TAIL_NS
+    return float(schedule.sample_ns(correction.DECISIONS)) + TAIL_NS
+
+
+def settled_instants(schedule):
+    """Ends of every hold and amplify phase of the conversion, 1 ns early, in s."""
+    instants = [float(schedule.phase(clock, "P1E")[1]) - 1 for clock in range(1, correction.DECISIONS + 1)]
+    instants += [float(schedule.phase(clock, "P2E")[1]) - 1 for clock in range(1, correction.DECISIONS)]
+    return [t * 1e-9 for t in sorted(instants)]
 
 
 def read_inputs(path=INPUTS):
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    if not rows or any(set(row) != {"vin_v"} for row in rows):
-        raise ValueError(f"{path}: needs the single column vin_v")
-    return [float(row["vin_v"]) for row in rows]
+    if not rows or any(set(row) != {"vin_v", "strobe_ns"} for row in rows):
+        raise ValueError(f"{path}: needs the columns vin_v and strobe_ns")
+    return [(float(row["vin_v"]), float(row["strobe_ns"])) for row in rows]
 
 
-def deck(vin, folder, preset, step=spice.STEP_LIMITS[0], force=None, words=WORDS):
-    """One conversion of the macro; force = (cycle, decision) sets tmode for the trim procedure."""
-    schedule = schedule_of()
+def deck(vin, strobe_ns, folder, preset, step=spice.STEP_LIMITS[0], force=None):
+    """One conversion; force = (cycle, decision) drives that cycle's register through FORCE_EN."""
+    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
     stop = stop_ns(schedule)
+    forcing = rig.forced(schedule, *force) if force else ""
     return f"""pincyc convert: one conversion of {vin:+.6f} V
 {rig.includes(folder)}{rig.supplies()}{rig.dc_input(vin)}
-* ---------------- clock and reset ----------------
-{rig.clock_source(schedule)}{rig.reset_source(stop)}
+* ---------------- register reset ----------------
+{rig.driven("rstb", [(100, stop + 10)])}
+{rig.phase_sources(schedule)}{forcing}
 * ---------------- converter ----------------
-{rig.macro_instance(*words, force=force)}
+{rig.core_instance(("force_en", "force1", "force0") if force else ("0", "0", "0"))}
 {rig.cmfb_preset(*preset)}
 {rig.transient(stop, step, folder / "convert.dat", PROBES)}"""
 
@@ -80,101 +69,38 @@ def decisions_of(wave, schedule, vdd, conversion=0):
     found = []
     for clock in range(1, correction.DECISIONS + 1):
         at = float(schedule.sample_ns(clock, conversion)) * 1e-9
-        up = waves.level(wave["time"], wave[REGISTER[0]], at, vdd)
-        down = waves.level(wave["time"], wave[REGISTER[1]], at, vdd)
+        up = waves.level(wave["time"], wave["v(decp)"], at, vdd)
+        down = waves.level(wave["time"], wave["v(decm)"], at, vdd)
         found.append(correction.decision(up, down))
     return found
 
 
-def code_of(wave, schedule, vdd, conversion=0):
-    """The adder's code at its pins, with drdy checked high."""
-    at = float(code_ns(schedule, conversion)) * 1e-9
-    if waves.level(wave["time"], wave["v(drdy)"], at, vdd) != 1:
-        raise waves.WaveError(f"drdy is low when the code of conversion {conversion + 1} is read")
-    bits = [waves.level(wave["time"], wave[f"v({name})"], at, vdd) for name in rig.DOUT]
-    return int("".join(map(str, bits)), 2)
-
-
-def switch_timing(wave, schedule, vdd):
-    """Least summing-node lead and least P1/P2 non-overlap at the switch gates, in s."""
-    time = wave["time"]
-    begin, end = float(schedule.start(1)) * 1e-9, float(schedule.start(phases.CLOCKS)) * 1e-9
-
-    def edges(name):
-        found = waves.crossings(time, wave[f"v({MACRO}.{name})"], vdd / 2)
-        return {kind: [t for t in times if begin <= t <= end] for kind, times in found.items()}
-
-    lead = min(waves.least_lead(edges(summing)["fall"], edges(top)["fall"])
-               for top, summing in TOP_PLATE.items() if edges(top)["fall"])
-
-    def group(names):
-        return [p for name in names for p in waves.pulses(time, wave[f"v({MACRO}.{name})"], vdd / 2)
-                if begin <= p[0] <= end]
-
-    gap = waves.least_gap(group(P1_GATED), group(P2_GATED), float(schedule.period_ns) * 1e-9)
-    return lead, gap
-
-
-def settled_instants(wave, schedule, vdd):
-    """Ends of every hold and amplify phase of the conversion, 1 ns before the fall of P1E or P2E."""
-    time = wave["time"]
-    # P2E of the reset clock ends just after clock 1 starts, so the window opens a quarter in
-    begin = float(schedule.start(1) + schedule.half_ns / 2) * 1e-9
-    end = float(schedule.sample_ns(correction.DECISIONS)) * 1e-9
-    instants = []
-    for name in PHASES[:2]:
-        instants += [t - 1e-9 for t in waves.crossings(time, wave[name], vdd / 2)["fall"] if begin < t < end]
-    if len(instants) != 2 * correction.DECISIONS - 1:
-        raise waves.WaveError(f"{len(instants)} phase ends in the conversion, not {2 * correction.DECISIONS - 1}")
-    return sorted(instants)
-
-
-def strobe_delays(wave, schedule, vdd):
-    """Delay of each rise of STROBE after the rise of CLK that starts its clock, in s."""
-    time = wave["time"]
-    clocks = [t for t in waves.crossings(time, wave["v(clk)"], vdd / 2)["rise"]
-              if t >= float(schedule.start(1)) * 1e-9]
-    strobes = waves.crossings(time, wave[PHASES[2]], vdd / 2)["rise"]
-    delays = []
-    for rise in clocks:
-        after = [t - rise for t in strobes if 0 < t - rise < float(schedule.period_ns) * 1e-9]
-        if after:
-            delays.append(after[0])
-    if not delays:
-        raise waves.WaveError("STROBE never rose after CLK")
-    return delays
-
-
-def measure(path, vin, vdd, words=WORDS):
-    """Decisions, codes, supply power, OTA currents and switch timing of one run."""
-    schedule = schedule_of()
+def measure(path, vin, strobe_ns, vdd):
+    """Decisions, code, supply power and OTA currents of one run."""
+    schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, strobe_ns=strobe_ns)
     wave = waves.read_wrdata(path, PROBES)
     time = wave["time"]
     decisions = decisions_of(wave, schedule, vdd)
-    start, end = float(schedule.start(1)) * 1e-9, float(schedule.sample_ns(correction.DECISIONS) + 9) * 1e-9
+    start, end = float(schedule.start(1)) * 1e-9, (stop_ns(schedule) - 1) * 1e-9
     first = -waves.average(time, wave["i(vvdda)"], start, float(schedule.start(2)) * 1e-9)
     whole = -waves.average(time, wave["i(vvdda)"], start, end)
-    lead, gap = switch_timing(wave, schedule, vdd)
-    strobes = strobe_delays(wave, schedule, vdd)
-    return {"vin": vin, "decisions": decisions,
-            "code": code_of(wave, schedule, vdd), "python_code": correction.code(decisions, *words),
-            "ideal": correction.ideal_code(vin),
+    return {"vin": vin, "strobe_ns": strobe_ns, "decisions": decisions,
+            "code": correction.code(decisions, *WORDS), "ideal": correction.ideal_code(vin),
             "power_w": rig.power(wave, time, start, end, vdd, waves.average),
             "ota_first_a": first, "ota_average_a": whole,
-            "cm_error_v": waves.common_mode_error(time, *(wave[name] for name in OUTPUTS),
-                                                  settled_instants(wave, schedule, vdd), rig.VCM_V),
+            "cm_error_v": waves.common_mode_error(time, wave["v(outp)"], wave["v(outn)"],
+                                                  settled_instants(schedule), rig.VCM_V),
             "tail_headroom_v": vdd - waves.minimum(time, wave[TAIL], start, end),
-            "sum_min_v": min(waves.minimum(time, wave[name], start, end) for name in SUMMING),
-            "lead_s": lead, "gap_s": gap, "strobe_s": (min(strobes), max(strobes))}
+            "sum_min_v": min(waves.minimum(time, wave[name], start, end) for name in SUMMING)}
 
 
-def one(index, vin, base, vdd, preset, force=None):
+def one(index, vin, strobe_ns, base, vdd, preset):
     folder = base / f"run_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
     costs = []
-    attempts = spice.run_steps(lambda step: deck(vin, folder, preset, step, force), folder / "convert.sp",
+    attempts = spice.run_steps(lambda step: deck(vin, strobe_ns, folder, preset, step), folder / "convert.sp",
                                folder / "convert.log", [folder / "convert.dat"], costs)
-    found = measure(folder / "convert.dat", vin, vdd)
+    found = measure(folder / "convert.dat", vin, strobe_ns, vdd)
     found["cost"] = {"cpu_s": sum(costs), "attempts": attempts, **spice.counts(folder / "convert.log")}
     return found
 
@@ -193,52 +119,44 @@ def main():
     preset = rig.balanced_cmfb(base)
     print(f"CMFB preset: VCTRL {preset[0]:.4f} V, output common mode {preset[1]:.4f} V", file=sys.stderr)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda item: one(item[0], item[1], base, vdd, preset), enumerate(inputs)))
+        results = list(pool.map(lambda item: one(item[0], *item[1], base, vdd, preset), enumerate(inputs)))
     for index, result in enumerate(results):
         print_cost(index, result["cost"])
     spice.print_cpu(f"{len(results)} conversions")
 
     with open(base / "convert.csv", "w", newline="") as handle:
         table = csv.writer(handle)
-        table.writerow(["vin_v", "code", "python_code", "ideal", "decisions", "power_uw", "cpu_s", "timepoints"])
+        table.writerow(["vin_v", "strobe_ns", "code", "ideal", "decisions", "power_uw"])
         for result in results:
-            table.writerow([result["vin"], result["code"], result["python_code"], result["ideal"],
-                            " ".join(map(str, result["decisions"])), f"{result['power_w'] * 1e6:.3f}",
-                            f"{result['cost']['cpu_s']:.1f}", result["cost"]["timepoints"]])
-            print(f"vin {result['vin']:+.4f} V  code {result['code']:4d}  ideal {result['ideal']:4d}  "
+            table.writerow([result["vin"], result["strobe_ns"], result["code"], result["ideal"],
+                            " ".join(map(str, result["decisions"])), f"{result['power_w'] * 1e6:.3f}"])
+            print(f"vin {result['vin']:+.4f} V  strobe {result['strobe_ns']:.0f} ns  "
+                  f"code {result['code']:4d}  ideal {result['ideal']:4d}  "
                   f"decisions {' '.join(f'{d:+d}' for d in result['decisions'])}")
 
-    codes = [r["code"] for r in results]
-    ideal = [r["ideal"] for r in results]
+    error = waves.code_error([r["code"] for r in results], [r["ideal"] for r in results])
     power = sum(r["power_w"] for r in results) / len(results)
     ratio = waves.current_ratio(sum(r["ota_average_a"] for r in results) / len(results),
                                 sum(r["ota_first_a"] for r in results) / len(results))
-    strobe = (min(r["strobe_s"][0] for r in results), max(r["strobe_s"][1] for r in results))
-    print(f"code_error_lsb = {waves.code_error(codes, ideal)}")
-    print(f"code_offset_lsb = {waves.code_offset(codes, ideal):.3f}")
-    print(f"adder_mismatch = {sum(r['code'] != r['python_code'] for r in results)}")
-    print(f"summing_lead_ns = {min(r['lead_s'] for r in results) * 1e9:.2f}")
-    print(f"phase_nonoverlap_ns = {min(r['gap_s'] for r in results) * 1e9:.2f}")
-    print(f"strobe_delay_min_ns = {strobe[0] * 1e9:.1f}")
-    print(f"strobe_delay_max_ns = {strobe[1] * 1e9:.1f}")
+    print(f"code_error_lsb = {error}")
+    print(f"code_offset_lsb = {waves.code_offset([r['code'] for r in results], [r['ideal'] for r in results]):.3f}")
     print(f"cm_error_mv = {max(r['cm_error_v'] for r in results) * 1e3:.2f}")
     print(f"tail_headroom_mv = {min(r['tail_headroom_v'] for r in results) * 1e3:.1f}")
     print(f"sum_min_mv = {min(r['sum_min_v'] for r in results) * 1e3:.1f}")
     print(f"power_uw = {power * 1e6:.3f}")
     print(f"ota_current_ratio = {ratio:.4f}")
-    print(f"cpu_s = {sum(r['cost']['cpu_s'] for r in results):.0f}")
 
     # the model's own block runs at this corner; mismatch samples carry no model row
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not os.environ.get("SIGNOFF_SEED"):
-        print(f"model_agreement_lsb = {agreement(base, results, jobs)}")
+        print(f"model_agreement_lsb = {agreement(base, results)}")
 
 
-def agreement(base, results, jobs):
+def agreement(base, results):
     """Largest difference of the noiseless model's codes from the transistors' on the same inputs."""
     from . import model as model_bench
     capacitors = pincyc_model.read_capacitors(Path(spice.netlist()).read_text())
-    found = model_bench.converter(base / "model", spice.header(), capacitors, jobs, noise=False)
-    model_bench.report("tt for the agreement", found, noise=False)
+    found = model_bench.converter(base / "model", spice.header(), capacitors, noise=False)
+    model_bench.report("tt for the agreement", found, float(os.environ["SIGNOFF_TEMP"]), noise=False)
     vin = [r["vin"] for r in results]
     codes = found.codes(vin, *WORDS)
     worst = 0

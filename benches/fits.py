@@ -2,9 +2,7 @@
 # fits.py : one deck for the model's stage fits
 # ----------------------------------------------------------------
 import math
-import re
 from fractions import Fraction
-from pathlib import Path
 
 from pincyc import model
 
@@ -238,30 +236,7 @@ cwdn    dn       0       3f
 cwupb   upb      0       3f
 cwdnb   dnb      0       3f
 
-{profiled(rig.transient(stop_ns(timing), step, folder / "fits.dat", settle.PROBES))}"""
-
-
-def profiled(transient):
-    """The transient's control block with ngspice's counts printed after the run."""
-    if transient.count("\nrun\n") != 1:
-        raise spice.SpiceError("the transient has no single run line to profile")
-    return transient.replace("\nrun\n", "\nrun\nrusage all\n")
-
-
-COUNTS = {"points": r"transient timepoints\s*=\s*(\d+)", "iterations": r"transient iterations\s*=\s*(\d+)",
-          "rejected": r"rejected timepoints\s*=\s*(\d+)"}
-
-
-def counts(log):
-    """Time points, iterations and rejected points of the run, from its rusage lines."""
-    text = Path(log).read_text(errors="replace").lower()
-    found = {}
-    for name, pattern in COUNTS.items():
-        matches = re.findall(pattern, text)
-        if len(matches) != 1:
-            raise spice.SpiceError(f"{log}: {len(matches)} lines of {name}, not one")
-        found[name] = int(matches[0])
-    return found
+{rig.transient(stop_ns(timing), step, folder / "fits.dat", settle.PROBES)}"""
 
 
 # ---------------- measurement ----------------
@@ -309,4 +284,4 @@ def simulate(folder, header):
     folder.mkdir(parents=True, exist_ok=True)
     attempts = spice.run_steps(lambda step: deck(folder, step, header), folder / "fits.sp",
                                folder / "fits.log", [folder / "fits.dat"])
-    return outputs(folder / "fits.dat"), attempts, counts(folder / "fits.log")
+    return outputs(folder / "fits.dat"), attempts, spice.counts(folder / "fits.log")

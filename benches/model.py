@@ -70,7 +70,7 @@ def stages(folder, header, capacitors, thresholds):
     counts = ", ".join(f"{units} units {sum(model.SET_OF_CYCLE[c.cycle - 1] == units for c in fast)}"
                        f"+{sum(model.SET_OF_CYCLE[c.cycle - 1] == units for c in settled)}" for units in model.SETS)
     print(f"stage fits from {counts} cycles (1.2 MHz + settled), {attempts} attempt(s), "
-          f"{effort['points']} time points ({effort['rejected']} rejected), {effort['iterations']} iterations",
+          f"{effort['timepoints']} time points ({effort['rejected']} rejected), {effort['iterations']} iterations",
           file=sys.stderr)
     return found
 

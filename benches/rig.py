@@ -21,7 +21,7 @@ COUNTED = {"i(vvdd)": "vdd", "i(vvdda)": "vdd", "i(vvrefp)": REFP_V, "i(vvrefn)"
 COSIM_MODEL = ROOT / "build" / "verilator" / "pincyc_cosim.spice"
 
 
-def includes(folder, spice_files=("pincyc_core.spice", "pincyc.spice"), header=None):
+def includes(folder, spice_files=("pincyc_core.spice",), header=None):
     lines = [f".include {header or spice.header()}", f".include {spice.netlist()}"]
     lines += [f".include {ROOT / 'spice' / name}" for name in spice_files]
     if "pincyc.spice" in spice_files:
@@ -97,6 +97,33 @@ def reset_source(stop_ns, release_ns=RELEASE_NS):
     return driven("rstb", [(release_ns, stop_ns + 10)])
 
 
+def core_instance(force=("0", "0", "0")):
+    """The analog converter with bench phases and the kit-cell decision register of dac_ctrl.
+
+    force names the nodes of FORCE_EN, FORCE1 and FORCE0.
+    """
+    controls = " ".join(name.lower() for name in phases.CONTROLS[10:])
+    return ("xcore vdd vdda 0 vinp vinn vrefp vrefn vcm ibias strobe\n"
+            "+ sin orst muxs bs1 bs0 p1 p1b p2 p2b\n"
+            f"+ {controls}\n"
+            "+ dacp dacn dacz up dn vbn vbnc outp outn pincyc_core\n"
+            f"xctrl vdd 0 clk p2 rstb up dn {' '.join(force)} decp decm dacp dacn dacz dac_ctrl\n"
+            "* the register outputs drive the adder\n"
+            "cdecp   decp 0 5f\n"
+            "cdecm   decm 0 5f\n")
+
+
+def forced(schedule, cycle, decision):
+    """FORCE_EN and the forced bits around the CLK fall that registers one cycle's decision."""
+    if decision not in (-1, 0, 1):
+        raise ValueError(f"forced decision {decision!r} is not -1, 0 or +1")
+    window = [(schedule.start(cycle) + 200, schedule.start(cycle) + schedule.half_ns + 200)]
+    lines = [driven("force_en", window)]
+    lines.append(driven("force1", window if decision > 0 else []))
+    lines.append(driven("force0", window if decision < 0 else []))
+    return "* ---------------- forced decision ----------------\n" + "".join(lines)
+
+
 def word_bits(value, bits):
     """Two's complement bits of a word, MSB first."""
     if not -(1 << (bits - 1)) <= value < (1 << bits):
@@ -149,7 +176,7 @@ let step = (corner_temp - 130)/steps
 let stop = corner_temp + step/10
 dc temp 130 $&stop $&step"""
 
-CMFB_NODE = "xpincyc.xcore.xmdac.cmfb"
+CMFB_NODE = "xcore.xmdac.cmfb"
 
 
 def cmfb_deck(folder):
@@ -219,8 +246,9 @@ def balanced_cmfb(folder):
     return vctrl, vocm
 
 
-def cmfb_preset(vctrl, vocm):
-    return (f".ic v({CMFB_NODE})={vctrl:.6f} v(xpincyc.outp)={vocm:.6f} v(xpincyc.outn)={vocm:.6f}\n")
+def cmfb_preset(vctrl, vocm, within=""):
+    """Initial charge of the CMFB and the outputs; within names the instance that holds xcore."""
+    return (f".ic v({within}{CMFB_NODE})={vctrl:.6f} v({within}outp)={vocm:.6f} v({within}outn)={vocm:.6f}\n")
 
 
 def transient(stop_ns, step, data, probes, print_ns=2):

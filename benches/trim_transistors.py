@@ -9,6 +9,9 @@ from pincyc import correction, trim
 
 from . import convert, rig, spice
 
+STROBE_NS = 355
+
+
 def requests():
     """Every conversion the procedure can ask for: both cycles, both forced decisions."""
     found = []
@@ -24,9 +27,9 @@ def requests():
 def one(index, vin, force, base, vdd, preset):
     folder = base / f"run_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run_steps(lambda step: convert.deck(vin, folder, preset, step, force),
+    spice.run_steps(lambda step: convert.deck(vin, STROBE_NS, folder, preset, step, force),
                     folder / "convert.sp", folder / "convert.log", [folder / "convert.dat"])
-    return convert.measure(folder / "convert.dat", vin, vdd)["decisions"]
+    return convert.measure(folder / "convert.dat", vin, STROBE_NS, vdd)["decisions"]
 
 
 def main():

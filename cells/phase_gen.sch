@@ -185,8 +185,13 @@ T {after the decision register has sampled them at the fall of CLK} 160 475 0 0 
 C {sg13g2_pr/cap_cmim.sym} 300 380 0 0 {name=C5 model=cap_cmim w=13.7u l=13.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 350 0 0 {name=l109 sig_type=std_logic lab=R}
 C {lab_pin.sym} 300 410 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {No keeper on R: a regenerative loop here stopped the converter's transient at every few strobes} 560 230 0 0 0.2 0.2 {}
-T {and the three inverters after R already sharpen STROBE} 560 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=MR4 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 290 0 0 {name=l111 sig_type=std_logic lab=R}
+C {lab_pin.sym} 480 260 0 0 {name=l112 sig_type=std_logic lab=SK}
+C {lab_pin.sym} 520 230 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 260 0 0 {name=l114 sig_type=std_logic lab=VDD}
+T {Keeper on SK closes a loop of four inversions, which snaps R past the threshold} 560 230 0 0 0.2 0.2 {}
+T {and gives STROBE a 0.3 ns edge} 560 245 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 700 380 0 0 {name=x14 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 660 380 0 0 {name=l115 sig_type=std_logic lab=R}
 C {lab_pin.sym} 740 380 0 1 {name=l116 sig_type=std_logic lab=SN}

@@ -1160,28 +1160,46 @@ extra sense bridge did not help (8,747 time points, both comparators
 still high). The benches keep ngspice's trtol of 1 for decks with
 XSPICE devices.
 
-6.3 A keeper in phase_gen that stopped the transient
-----------------------------------------------------
+6.3 Stops at the start of a strobe
+----------------------------------
 
-Five of the first ten conversions at tt stopped with a collapsed time
-step and were rerun with a 7 ns step limit. One of them stopped at
-1.91567 us, as STROBE began to rise in a reset clock, with no node
-named. The keeper MR4 on the strobe's ramp node closed a regenerative
-loop through three inverters to give STROBE a sharp edge. The same deck
-without MR4 ran through that point, and the bridge settings of note 6.4
-changed nothing there. MR4 is taken out, and the three inverters after
-the ramp node sharpen STROBE. The ``phase_gen`` bench then gave STROBE
-233.3 ns (ff_cold) to 265.8 ns (ss_cold) after CLK, a gap of 13.3 ns
-and an early lead of 4.34 ns at least, every row met as before.
+At trtol 1 five of the first ten conversions at tt stopped with a time
+step of 1.25e-20 s and no node named, and were rerun with a 7 ns step
+limit. Every stop came as STROBE left 0 V, at 1.91564, 6.07649 and
+7.74603 us in three of the decks (about 245 ns after a rise of CLK).
+At that instant the ramp node of phase_gen's strobe delay sat at the
+switching point of its first inverter and the next inverter was
+switching. The changes tried on decks that had stopped gave the
+following. Taking out phase_gen's keeper MR4 let one deck, run to
+2.3 us only, pass the instant where it had stopped, but later whole
+runs without MR4 still stopped at strobes. A 100 ps delay on the input bridges in place of
+10 ps let one deck run through, and later runs with it still stopped.
+A hysteresis of 0.3 to 0.7 of the supply on the bridges of ``UP`` and
+``DN`` moved the stop to 10.2489 us. With a 1 ns delay on those two
+bridges, ``itl4`` of 40, or Sparse 1.3 in place of KLU, the deck stopped
+at the same instant. A run with ``gmin`` of 1e-11 was not taken to its end.
+The keeper stays, since taking it out mended nothing. The bridges keep
+a 100 ps delay, about that of the kit gate that takes each input in the
+routed sequencer, and a single threshold at half the supply. The cause
+is not found, and a stopped attempt is still rerun with a smaller step
+limit. The log of each stopped attempt is kept beside its deck.
 
-6.4 Comparator outputs read by the bridges
-------------------------------------------
+6.4 Cost of a conversion on the macro
+-------------------------------------
 
-Without MR4 another conversion still stopped at 1.07784 us, as STROBE
-left 0 V in clock 1, with no node named. The same deck ran through with
-``UP`` and ``DN`` left out of the input bridges, with a 100 ps delay on
-every input bridge in place of 10 ps, or with a hysteresis from 0.3 to
-0.7 of the supply. The mechanism inside ngspice's event scheduling was
-not traced. The inputs now read their nets 100 ps late, about the
-delay of the kit gate that takes them in the routed sequencer, and keep
-a single threshold at half the supply.
+A conversion of the macro at tt took 15,697 to 16,412 time points, of
+which 4,171 to 4,287 were rejected, and 216 to 280 CPU s with the
+machine shared by other runs, against about 5,000 time points for a
+conversion with bench phases. Three causes add up. trtol is 1 (note
+6.2). The run is 14.5 clocks long, because the reset synchroniser
+starts clock 1 at the fourth rise of CLK and the code leaves the adder
+at the fall of CLK in clock 12. The phase generator's kit gates switch
+at every edge of CLK: at trtol 1 about 350 time points fall in the
+40 ns after each edge, against 5 to 10 for a bench phase. With the stops
+of note 6.3 the sixteen conversions of a corner would take about three
+times the CPU of the bench-phase runs, and the nine converter runs of
+CI would pass CI's cut of 120 minutes. The converter rows therefore
+stay on the bench phases, the kit-cell decision register of
+``dac_ctrl`` and the Python correction, as before. The macro runs in
+its own bench, ``macro``, on four inputs at tt, with the rows of its own
+listed in ``signoff/pincyc.toml``.

@@ -220,7 +220,10 @@ are not built yet.
      - serious
      - Selects registered at the fall of P2, phases declared as
        generated clocks in the flow.
-     - Not built yet: comes with pincyc_seq and the flow (pending).
+     - Built in ``pincyc_seq``. The ``logic`` bench checks every control
+       against the model sequencer, and ``convert`` on the macro prints
+       the least lead of a summing-node switch's opening over its
+       top-plate switch's at the switch gates (row ``summing_lead``).
    * - R16
      - The converter rows would never simulate the drawn MDAC.
      - serious
@@ -238,8 +241,8 @@ are not built yet.
      - serious
      - Bias-starved stages for the short intervals, the CMFB preset by an
        initial condition.
-     - The preset is built (design notes 2.10). phase_gen is not built
-       yet (pending).
+     - Built: the preset (design notes 2.10) and phase_gen, which clocks
+       every converter run of the macro (design notes 6).
    * - R18
      - A single folded-cascode stage might not swing the first residue
        at ss_cold.
@@ -377,3 +380,107 @@ schematics of the bias cell, the reference ladder, the comparators and
      - ``ota_swing`` at every corner (CI run)
      - 70 dB of gain from 0.191 to 0.903 V per side at ss_hot, the
        narrowest corner, against 0.27 to 0.83 V
+
+5. Findings on the corners, the drawn MDAC, the model and the logic
+===================================================================
+
+The converter at every corner, the drawn MDAC, the model, the trim
+procedure, the adder and the flow were read and run, and the plan for
+joining them as the macro was then read again. The findings below come
+from both readings. A bench named here is one of
+``signoff/pincyc.toml``, run by ``signoff sim`` at the corner given;
+"model" is the model bench on the flat extraction of the drawn MDAC
+with the schematics of the bias cell, the ladder and the comparators.
+R22 and R28 concern the OTA's offset and are taken up with it.
+
+.. list-table:: Findings on the corners, the model and the logic
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R20
+     - The model added the OTA's output noise of every amplify phase and
+       then the noise across B again, 334 uV at the input.
+     - serious
+     - Each cycle keeps the charge frozen on the summing node when A and
+       the leaving pieces of B open, and the noise of A's sample in
+       hold, each counted once from a .noise of that charge in the
+       bench's noise deck (design notes 4.9).
+     - A test in which only the kT/C terms give 108 uV at the input at
+       300 K. ``model`` at tt and ss_hot: 163 and 178 uV at the input
+       (.noise estimates), model_sndr 58.94 and 58.77 dB.
+   * - R21
+     - Negative trim words left code 0 unreachable, and the DNL ramp
+       stopped at full scale, so codes 1 and 1022 were cut short.
+     - serious
+     - The histogram ramp runs 8 LSB past full scale on both sides and
+       prints a missing code as such.
+     - ``model`` at tt and ss_hot: dnl_yield 1.000, no missing code.
+   * - R23
+     - Clock-tree synthesis balanced the phases as clocks, and the
+       10 ns gap shrank to about 3.7 ns at the switch gates.
+     - serious
+     - Only ``clk`` gets a tree. The SDC bounds every path from a phase
+       pin to a gated output, and the flow prints the phase skew.
+       The macro prints the smallest non-overlap at the switch gates.
+     - Rows ``flow_phase_skew`` (1.233 ns slow, 0.505 ns fast) and
+       ``phase_nonoverlap`` on the macro at tt (design notes 5.2, 6).
+   * - R24
+     - Eleven phase gates merged into complex cells had no clock-gating
+       check.
+     - serious
+     - Every phase meets its select in a two-input AND kept whole by
+       synthesis.
+     - Row ``flow_phase_gates``: 0 gated outputs without a check, 84
+       checks (design notes 5.1).
+   * - R25
+     - The stage fits used four mirror-pair residues without the
+       comparators, so odd nonlinearity and kickback were lost.
+     - serious
+     - One deck with the comparators and their strobe alternating
+       between 150 and 355 ns, eight conversions none the mirror of
+       another, a cubic term and the kickback fitted for every set
+       (design notes 4.12).
+     - Row ``model_agreement`` on ``convert`` at tt. The trim procedure
+       on the transistors was not rerun.
+   * - R26
+     - The macro's zero-delay logic could not see the routed skew, and
+       the phase nets carried no routed load.
+     - serious
+     - The SDC bounds and the skew row of R23; the routed pin and wire
+       capacitance of each input net is written by the flow to
+       ``spice/pincyc_seq_loads.spice``; the missing slow cold Liberty
+       is stated with the timing.
+     - ``flow``: P2 carries 390.7 fF; the macro includes the file.
+   * - R27
+     - A rule in the adder alone would leave code 1 short for negative
+       words.
+     - serious
+     - The first two sets are long by design: A/B is 1.00532 in the
+       16-unit set and 1.00496 in the 8-unit set, drawn as longer A
+       units in the schematic and the layout script (design notes
+       4.11).
+     - ``model`` at tt: typical words +28 and +11, the most negative
+       pair over 200 draws +17 and +7, DNL at codes 1 and 1022 within
+       0.071 LSB. LVS of the MDAC matches.
+   * - R29
+     - The CPU levers could not bring CI under its budget.
+     - serious
+     - Every conversion prints its CPU, time points, rejected points and
+       iterations, and every bench its CPU.
+     - The budgets stay pending (convert_cpu, ci_cpu). A conversion on
+       the macro costs about three times one with bench phases
+       (design notes 6.4).
+   * - R30
+     - The richer fit of R25 would triple the model bench.
+     - serious
+     - The levels and both strobe ends in one deck, two conversions of
+       eight run to the end, the settled reference a last conversion at
+       half the clock in the same deck.
+     - 27,305 time points against 43,619 for eight whole conversions;
+       ``model`` took 375 CPU s at tt and 730 to 817 CPU s at ss_hot,
+       where the bench runs its block runs twice, against 600 s.

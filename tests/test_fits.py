@@ -149,16 +149,6 @@ def test_deck_has_the_comparators_and_their_strobe(corner):
     assert text.count("rusage all") == 1 and text.index("\nrun\n") < text.index("rusage all")
 
 
-def test_counts_known_answer_and_missing(tmp_path):
-    log = tmp_path / "fits.log"
-    log.write_text("Transient iterations = 81234\nTransient timepoints = 40321\n"
-                   "Accepted timepoints = 40000\nRejected timepoints = 321\n")
-    assert fits.counts(log) == {"points": 40321, "iterations": 81234, "rejected": 321}
-    log.write_text("Transient iterations = 81234\nRejected timepoints = 321\n")
-    with pytest.raises(spice.SpiceError):
-        fits.counts(log)
-
-
 # ---------------- readings ----------------
 
 def outputs_of(stimulus, value=lambda conversion, cycle: 0.1):
