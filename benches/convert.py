@@ -64,13 +64,13 @@ def deck(vin, strobe_ns, folder, preset, step=spice.STEP_LIMITS[0], force=None):
 {rig.transient(stop, step, folder / "convert.dat", PROBES)}"""
 
 
-def decisions_of(wave, schedule, vdd, conversion=0):
+def decisions_of(wave, schedule, vdd, conversion=0, register=("v(decp)", "v(decm)")):
     """The eleven registered decisions, read in phase 2 of each clock."""
     found = []
     for clock in range(1, correction.DECISIONS + 1):
         at = float(schedule.sample_ns(clock, conversion)) * 1e-9
-        up = waves.level(wave["time"], wave["v(decp)"], at, vdd)
-        down = waves.level(wave["time"], wave["v(decm)"], at, vdd)
+        up = waves.level(wave["time"], wave[register[0]], at, vdd)
+        down = waves.level(wave["time"], wave[register[1]], at, vdd)
         found.append(correction.decision(up, down))
     return found
 
@@ -97,18 +97,11 @@ def measure(path, vin, strobe_ns, vdd):
 def one(index, vin, strobe_ns, base, vdd, preset):
     folder = base / f"run_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
-    costs = []
-    attempts = spice.run_steps(lambda step: deck(vin, strobe_ns, folder, preset, step), folder / "convert.sp",
-                               folder / "convert.log", [folder / "convert.dat"], costs)
+    cost = spice.run_counted(lambda step: deck(vin, strobe_ns, folder, preset, step), folder / "convert.sp",
+                             folder / "convert.log", [folder / "convert.dat"])
     found = measure(folder / "convert.dat", vin, strobe_ns, vdd)
-    found["cost"] = {"cpu_s": sum(costs), "attempts": attempts, **spice.counts(folder / "convert.log")}
+    found["cost"] = cost
     return found
-
-
-def print_cost(index, cost):
-    print(f"conversion {index + 1:2d}: cpu {cost['cpu_s']:.1f} s in {cost['attempts']} attempt(s), "
-          f"{cost['timepoints']} time points, {cost['rejected']} rejected, "
-          f"{cost['iterations']} iterations (last attempt)", file=sys.stderr)
 
 
 def main():
@@ -121,7 +114,7 @@ def main():
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: one(item[0], *item[1], base, vdd, preset), enumerate(inputs)))
     for index, result in enumerate(results):
-        print_cost(index, result["cost"])
+        spice.print_cost(f"conversion {index + 1:2d}", result["cost"])
     spice.print_cpu(f"{len(results)} conversions")
 
     with open(base / "convert.csv", "w", newline="") as handle:

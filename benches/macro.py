@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from pincyc import correction, trim
 
-from . import phases, rig, spice, waves
+from . import convert, phases, rig, spice, waves
 
 INPUTS = rig.ROOT / "tests" / "cases" / "macro_inputs.csv"
 MACRO = "xpincyc"
@@ -53,20 +53,27 @@ def stop_ns(schedule):
     return float(code_ns(schedule)) + TAIL_NS
 
 
+# delays after the rise of STROBE at which the sense bridges mark it, in ps
+STROBE_MARKS_PS = (100, 200, 300, 400, 600)
+
+
 def strobe_marks():
-    """Sense-only bridges on the strobe chain, whose events give ngspice a breakpoint at every strobe edge.
+    """Sense-only bridges on the strobe chain, whose events give ngspice breakpoints at every strobe edge.
 
     A Newton iterate that ran away on a long step at the start of a strobe made the
     kit models return NaN, and every shorter retry then failed too (design notes 6.3).
     The bridges draw no current and drive only their own 1 fF marks.
     """
-    marks = [f"mark{k}" for k in range(len(STROBE_CHAIN))]
-    lines = ["* ---------------- breakpoints at the strobe edges ----------------",
-             f"amark [ {' '.join(STROBE_CHAIN)} ] [ {' '.join('d_' + m for m in marks)} ] strobe_sense",
-             f"amark_out [ {' '.join('d_' + m for m in marks)} ] [ {' '.join(marks)} ] strobe_mark"]
-    lines += [f"c{m} {m} 0 1f" for m in marks]
-    lines += [".model strobe_sense adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)",
-              ".model strobe_mark dac_bridge (out_low=0 out_high=1 t_rise=20p t_fall=20p)"]
+    sensed = list(STROBE_CHAIN) + [STROBE_CHAIN[-1]] * len(STROBE_MARKS_PS)
+    delays = [1] * len(STROBE_CHAIN) + list(STROBE_MARKS_PS)
+    lines = ["* ---------------- breakpoints at the strobe edges ----------------"]
+    for k, (node, delay) in enumerate(zip(sensed, delays)):
+        lines += [f"amark{k} [ {node} ] [ d_mark{k} ] strobe_sense_{delay}",
+                  f"amark_out{k} [ d_mark{k} ] [ mark{k} ] strobe_mark",
+                  f"cmark{k} mark{k} 0 1f"]
+    lines += [f".model strobe_sense_{delay} adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} "
+              f"rise_delay={delay}p fall_delay={delay}p)" for delay in sorted(set(delays))]
+    lines.append(".model strobe_mark dac_bridge (out_low=0 out_high=1 t_rise=20p t_fall=20p)")
     return "\n".join(lines) + "\n"
 
 
@@ -90,17 +97,6 @@ def deck(vin, folder, preset, step=spice.STEP_LIMITS[0], force=None, words=WORDS
 {rig.macro_instance(*words, force=force)}
 {strobe_marks()}{rig.cmfb_preset(*preset, within=f"{MACRO}.")}
 {rig.transient(stop, step, folder / "macro.dat", PROBES)}"""
-
-
-def decisions_of(wave, schedule, vdd, conversion=0):
-    """The eleven registered decisions, read in phase 2 of each clock."""
-    found = []
-    for clock in range(1, correction.DECISIONS + 1):
-        at = float(schedule.sample_ns(clock, conversion)) * 1e-9
-        up = waves.level(wave["time"], wave[REGISTER[0]], at, vdd)
-        down = waves.level(wave["time"], wave[REGISTER[1]], at, vdd)
-        found.append(correction.decision(up, down))
-    return found
 
 
 def code_of(wave, schedule, vdd, conversion=0):
@@ -167,7 +163,7 @@ def measure(path, vin, vdd, words=WORDS):
     schedule = schedule_of()
     wave = waves.read_wrdata(path, PROBES)
     time = wave["time"]
-    decisions = decisions_of(wave, schedule, vdd)
+    decisions = convert.decisions_of(wave, schedule, vdd, register=REGISTER)
     start, end = float(schedule.start(1)) * 1e-9, float(schedule.sample_ns(correction.DECISIONS) + 9) * 1e-9
     first = -waves.average(time, wave["i(vvdda)"], start, float(schedule.start(2)) * 1e-9)
     whole = -waves.average(time, wave["i(vvdda)"], start, end)
@@ -188,18 +184,11 @@ def measure(path, vin, vdd, words=WORDS):
 def one(index, vin, base, vdd, preset, force=None):
     folder = base / f"run_{index:02d}"
     folder.mkdir(parents=True, exist_ok=True)
-    costs = []
-    attempts = spice.run_steps(lambda step: deck(vin, folder, preset, step, force), folder / "macro.sp",
-                               folder / "macro.log", [folder / "macro.dat"], costs)
+    cost = spice.run_counted(lambda step: deck(vin, folder, preset, step, force), folder / "macro.sp",
+                             folder / "macro.log", [folder / "macro.dat"])
     found = measure(folder / "macro.dat", vin, vdd)
-    found["cost"] = {"cpu_s": sum(costs), "attempts": attempts, **spice.counts(folder / "macro.log")}
+    found["cost"] = cost
     return found
-
-
-def print_cost(index, cost):
-    print(f"conversion {index + 1:2d}: cpu {cost['cpu_s']:.1f} s in {cost['attempts']} attempt(s), "
-          f"{cost['timepoints']} time points, {cost['rejected']} rejected, "
-          f"{cost['iterations']} iterations (last attempt)", file=sys.stderr)
 
 
 def main():
@@ -212,7 +201,7 @@ def main():
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda item: one(item[0], item[1], base, vdd, preset), enumerate(inputs)))
     for index, result in enumerate(results):
-        print_cost(index, result["cost"])
+        spice.print_cost(f"conversion {index + 1:2d}", result["cost"])
     spice.print_cpu(f"{len(results)} conversions")
 
     with open(base / "macro.csv", "w", newline="") as handle:

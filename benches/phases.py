@@ -164,15 +164,30 @@ def complement(spans, stop):
     return found
 
 
-def pwl(spans, level="vdd"):
-    """PWL points in ns: 1 ns edges, rising at each window's start."""
+def pwl(spans, level="vdd", rise_points=0):
+    """PWL points in ns: 1 ns edges, rising at each window's start.
+
+    rise_points puts that many more points on each rising edge, on the same line, so
+    that each is a breakpoint at which ngspice starts again from a short step.
+    """
     points = []
     for start, end in spans:
         if start == 0:
-            points += [(0, level)]
+            points += [(0, 1)]
         else:
-            points += [(start, 0), (start + EDGE_NS, level)]
-        points += [(end, level), (end + EDGE_NS, 0)]
+            points += [(start, 0)]
+            points += [(start + Fraction(EDGE_NS * k, rise_points + 1), Fraction(k, rise_points + 1))
+                       for k in range(1, rise_points + 1)]
+            points += [(start + EDGE_NS, 1)]
+        points += [(end, 1), (end + EDGE_NS, 0)]
     if not points or points[0][0] != 0:
         points.insert(0, (0, 0))
-    return " ".join(f"{float(t):.4f}n {{{v}}}" if v == level else f"{float(t):.4f}n 0" for t, v in points)
+    return " ".join(_point(t, share, level) for t, share in points)
+
+
+def _point(time, share, level):
+    if share == 0:
+        return f"{float(time):.4f}n 0"
+    if share == 1:
+        return f"{float(time):.4f}n {{{level}}}"
+    return f"{float(time):.4f}n {{{float(share):.4f}*{level}}}"

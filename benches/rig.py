@@ -67,17 +67,24 @@ def dc_input(vin):
     return inputs(f"{VCM_V + vin / 2:.9f}", f"{VCM_V - vin / 2:.9f}")
 
 
-def driven(node, spans):
+def driven(node, spans, rise_points=0):
     """A bench logic signal: PWL with 1 ns edges through 100 ohm straight into the IP's gates."""
-    return (f"v{node} {node}_s 0 pwl({phases.pwl(spans)})\n"
+    return (f"v{node} {node}_s 0 pwl({phases.pwl(spans, rise_points=rise_points)})\n"
             f"r{node} {node}_s {node} 100\n")
+
+
+# A step that ran long into the rise of the strobe let a Newton iterate run away, the
+# kit models returned NaN and every shorter retry failed too (design notes 7.1). Four
+# points on each rising ramp of STROBE start ngspice again from short steps.
+STROBE_RISE_POINTS = 4
 
 
 def phase_sources(schedule, names=phases.CONTROLS):
     """Bench phases of a schedule, and CLK through 50 ohm, for the MDAC's block runs."""
     windows = schedule.windows()
     lines = ["* ---------------- bench phases ----------------"]
-    lines += [driven(name.lower(), windows[name]) for name in names]
+    lines += [driven(name.lower(), windows[name], STROBE_RISE_POINTS if name == "STROBE" else 0)
+              for name in names]
     return "\n".join(lines) + "\n" + clock_source(schedule)
 
 

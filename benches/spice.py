@@ -125,6 +125,19 @@ def counts(log):
     return found
 
 
+def run_counted(write_deck, deck, log, outputs):
+    """run_steps, with the CPU of every attempt and the counts of the last one."""
+    costs = []
+    attempts = run_steps(write_deck, deck, log, outputs, costs)
+    return {"cpu_s": sum(costs), "attempts": attempts, **counts(log)}
+
+
+def print_cost(what, cost):
+    print(f"{what}: cpu {cost['cpu_s']:.1f} s in {cost['attempts']} attempt(s), "
+          f"{cost['timepoints']} time points, {cost['rejected']} rejected, "
+          f"{cost['iterations']} iterations (last attempt)", file=sys.stderr)
+
+
 def main(function, bench):
     """Run a command bench; a failed simulation or measurement exits non-zero with one line."""
     from . import waves

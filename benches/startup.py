@@ -2,7 +2,6 @@
 # startup.py : supply ramp, reset and two conversions
 # ----------------------------------------------------------------
 import os
-import sys
 
 from pincyc import correction
 
@@ -36,12 +35,9 @@ def main():
     folder = spice.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     schedule = phases.Schedule(reset_clocks=RESET_CLOCKS, conversions=len(INPUTS_V))
-    costs = []
-    attempts = spice.run_steps(lambda step: deck(folder, schedule, step), folder / "startup.sp",
-                               folder / "startup.log", [folder / "startup.dat"], costs)
-    counted = spice.counts(folder / "startup.log")
-    print(f"start-up run: cpu {sum(costs):.1f} s in {attempts} attempt(s), {counted['timepoints']} time points, "
-          f"{counted['rejected']} rejected, {counted['iterations']} iterations (last attempt)", file=sys.stderr)
+    cost = spice.run_counted(lambda step: deck(folder, schedule, step), folder / "startup.sp",
+                             folder / "startup.log", [folder / "startup.dat"])
+    spice.print_cost("start-up run", cost)
     wave = waves.read_wrdata(folder / "startup.dat", PROBES)
     codes, ideal = [], []
     for conversion, vin in enumerate(INPUTS_V):

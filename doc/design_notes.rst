@@ -1180,9 +1180,22 @@ bridges, ``itl4`` of 40, or Sparse 1.3 in place of KLU, the deck stopped
 at the same instant. A run with ``gmin`` of 1e-11 was not taken to its end.
 The keeper stays, since taking it out mended nothing. The bridges keep
 a 100 ps delay, about that of the kit gate that takes each input in the
-routed sequencer, and a single threshold at half the supply. The cause
-is not found, and a stopped attempt is still rerun with a smaller step
-limit. The log of each stopped attempt is kept beside its deck.
+routed sequencer, and a single threshold at half the supply.
+
+What did mend the two decks tried is a breakpoint at every strobe
+edge. The bench phases gave one at the corner of each PWL ramp, and the
+phases of the macro give none. At the instant of a stop the step had
+grown on the slow ramp of the strobe delay while the inverters after it
+switched, and a Newton iterate that runs away on such a step makes the
+kit models return NaN, after which every shorter retry fails too. The
+``macro`` bench therefore hangs sense-only bridges on the strobe chain
+(phase_gen's ``SP`` and ``SK`` and ``STROBE``), each driving only its own
+1 fF mark, so that ngspice stops at every crossing and takes short steps
+after it. Both decks that had stopped at 5.2495 and 5.2446 us ran
+through (17,017 and 17,319 time points against about 16,000 without
+the marks), with codes 384 and 1023 against ideal 384 and 1022. The
+marks change no node of the circuit. A stopped attempt is still rerun
+with a smaller step limit, and its log is kept beside its deck.
 
 6.4 Cost of a conversion on the macro
 -------------------------------------

@@ -67,3 +67,16 @@ def test_preset_overlaps_only_at_start():
     together = overlaps(windows["P1"], windows["P2"])
     assert together == [((0, windows["P1"][0][1]), (0, phases.PRESET_NS))]
     assert windows["P2B"][0][0] == phases.PRESET_NS + phases.EDGE_NS
+
+
+def test_rise_points_lie_on_the_edge():
+    found = phases.pwl([(100, 200)], rise_points=4).split()
+    times = [float(word[:-1]) for word in found[0::2]]
+    assert times == [0, 100, 100.2, 100.4, 100.6, 100.8, 101, 200, 201]
+    assert found[1::2][2:6] == ["{0.2000*vdd}", "{0.4000*vdd}", "{0.6000*vdd}", "{0.8000*vdd}"]
+    # no extra points on the falling edge
+    assert found[-4:] == ["200.0000n", "{vdd}", "201.0000n", "0"]
+
+
+def test_no_rise_points_by_default():
+    assert phases.pwl([(100, 200)]) == "0.0000n 0 100.0000n 0 101.0000n {vdd} 200.0000n {vdd} 201.0000n 0"

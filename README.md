@@ -218,8 +218,10 @@ coupling capacitance of the extraction makes worth while (design notes
 
 ## 3. Use
 
-The tools must be on the machine: ngspice, xschem, Magic with the
-SG13G2 PDK under `$PDK_ROOT`, GNU make, Python 3 with NumPy and pytest,
+The tools must be on the machine: ngspice with its `vlnggen` script,
+Verilator and a C++ compiler for the logic in the macro, xschem, Magic
+with the SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, OpenROAD with
+its flow under `$FLOW_HOME`, GNU make, Python 3 with NumPy and pytest,
 and `signoff`, the project's sign-off command.
 Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. A
 run that ends in `SIGNOFF OPEN` has rows still listed in
@@ -233,6 +235,11 @@ codes:
 Run the tests:
 
     make test
+
+Convert four inputs with the macro's own phases and logic at the
+typical corner:
+
+    make bench BENCH=macro
 
 `.ci/run` installs what it needs, builds the netlists, runs the tests
 and runs `signoff run` on every configuration in `signoff/`.
