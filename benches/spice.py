@@ -41,8 +41,10 @@ def run_folder():
     return folder
 
 
-# A few strobe edges stop ngspice with "timestep too small" at node vrefp, for
-# a cause not yet found, and the same deck with another step limit runs through.
+# A few strobe edges stop ngspice with "timestep too small": a Newton iterate
+# runs away to NaN there and every shorter retry starts from it, whatever node
+# the message names (design notes, note 5.1). The same deck with another step
+# limit runs through.
 # One mismatch sample stopped under every step limit and ran through only with
 # a tighter charge tolerance, which is the last attempt.
 STEP_LIMITS = ("10n", "7n", "5n", "4n")

@@ -810,3 +810,84 @@ trim-words`` had a similar slip: ``signoff sim`` exits non-zero when a
 row is missed, which stopped the target before it copied the setting,
 so the target now checks for the written setting instead of the exit
 status.
+
+5. Failures met in the simulator
+================================
+
+The figures of this section come from the ``convert`` decks that
+``signoff sim signoff/pincyc.toml convert --samples 0`` wrote at ss_cold
+and ff_cold (runs ``cost_ss_cold`` and ``cost_ff_cold``), on the flat
+extraction of the drawn MDAC and the schematics of bias, ladder,
+comparators and ``dac_ctrl``, and from the same decks run again by hand
+with ngspice at the 10 ns step limit and ``rusage all``. Counts are
+time points and Newton iterations of the transient.
+
+5.1 Time step collapse at the strobe
+------------------------------------
+
+The bench at ss_cold ran its sixteen conversions at the first step limit
+(1,309 s of CPU). At ff_cold conversion 10 (+0.125 V, strobe at 355 ns)
+stopped with the 10 ns and the 7 ns limit and conversion 15 (+0.498 V,
+strobe at 150 ns) with the 10 ns limit (1,770 s of CPU). By hand,
+conversion 10 stopped at 7.85557 us, 0.57 ns into the rise of the strobe
+of clock 9, "trouble with node vrefp", with a last step of 1.25e-20 s
+and 1,111 iterations on that time point. Conversion 15 stopped at
+5.1503 us, 0.3 ns into the strobe rise of clock 6, naming node vrefn.
+
+The node named is not involved. With ``set ngdebug`` ngspice reports
+node vrefp as NaN on the retries at that instant, and with the supply
+and reference sources listed below the converter instance the same deck
+stops at the same instant naming node vinp: the message names a node
+that failed an earlier test, near the head of the node list. The
+collapse follows from the NaN. After a failed Newton solve ngspice
+retries with a step 8 times shorter, and here every retry failed down to
+the minimum step. This fits ngspice starting each retry from the last
+iterate, at which the compiled PSP and r3_cmc models, which have no
+voltage limiting, return NaN again. The first NaN was not traced to a
+device. It appears on the first step that fails, 0.3 to 0.57 ns into the
+strobe ramp where the comparators regenerate, and a model returns NaN
+only far outside the supply, so it is taken to come from a Newton
+iterate that runs away on that step. A single sg13_lv_nmos at ff_cold
+(operating point by hand) stays finite with its gate anywhere within
++/-100 MV and its drain within +/-100 kV, and returns NaN with its drain
+at -100 MV, while the rppd model stays finite with one end anywhere from
+-3 kV to +3 kV.
+
+The table below gives conversion 10 at ff_cold under changes of the
+deck. Any change of the deck of a fraction of a percent moves the time
+points off that instant, and with them the stop, so the ladder, its
+r3_cmc model, the reference pins and the solver are not the cause (this
+also explains the run with ideal ladder resistors of note 1.5).
+
+=============================================  =====================  ========  ========  ==========
+Deck                                           Result                 Accepted  Rejected  Iterations
+=============================================  =====================  ========  ========  ==========
+as the bench wrote it                          stop at 7.85557 us        3,372       698      31,768
+rppd copied under another name                 the same stop             3,372       698      31,768
+Sparse 1.3 instead of KLU                      stop at 7.85557 us        3,371       697      31,728
+sources listed after the converter             stop, node vinp           3,374       695      31,782
+ladder of ideal 21.9 kohm resistors            through                   4,381       919      19,679
+rppd without end resistance (rzspec=0)         through                   4,378       907      19,655
+end resistance as ideal 69 ohm resistors       through                   4,369       910      19,660
+rppd 0.02 % longer                             through                   4,368       913      19,745
+rppd without parasitic capacitance             stop at 7.0223 us         2,973       604      27,890
+strobe ramp with four collinear points         through                   4,549       865      19,314
+=============================================  =====================  ========  ========  ==========
+
+The last row is the one change that keeps the waveform exactly. The
+bench strobe rises in 1 ns, and from the corner at the start of the ramp
+ngspice took steps of 100 and 200 ps at conversion 15 and steps of 84 to
+104 ps at conversion 10 before the step that failed. Four more points on
+each rising ramp, 0.2 ns apart and on the same line, are breakpoints,
+after each of which the step starts again from 1 to 16 ps (at
+most 88 ps on the ramp in both conversions). With these points every
+conversion ran through at the 10 ns limit at ff_cold (16 of 16) and at
+ss_cold (16 of 16), with the same sixteen codes and decisions as the
+bench runs above. With them the sixteen conversions took 4,419 to 4,797
+accepted and 824 to 1,034 rejected time points and 18,360 to 21,335
+iterations at ff_cold, and 4,136 to 4,596 accepted and 718 to 930
+rejected time points and 16,765 to 19,994 iterations at ss_cold. Why the
+shorter steps keep the iterate from running away was not shown, and two
+stops in 32 conversions before against none after is thin evidence, so
+the command benches keep their ladder of step limits. The bench sources
+still write the single ramp.
