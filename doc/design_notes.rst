@@ -816,11 +816,11 @@ status.
 
 The figures of this section come from the ``convert`` decks that
 ``signoff sim signoff/pincyc.toml convert --samples 0`` wrote at ss_cold
-and ff_cold (runs ``cost_ss_cold`` and ``cost_ff_cold``), on the flat
-extraction of the drawn MDAC and the schematics of bias, ladder,
-comparators and ``dac_ctrl``, and from the same decks run again by hand
-with ngspice at the 10 ns step limit and ``rusage all``. Counts are
-time points and Newton iterations of the transient.
+and ff_cold (runs ``cost_ss_cold`` and ``cost_ff_cold`` on commit
+d534b31), on the flat extraction of the drawn MDAC and the schematics of
+bias, ladder, comparators and ``dac_ctrl``, and from the same decks run
+again by hand with ngspice at the 10 ns step limit and ``rusage all``.
+Counts are time points and Newton iterations of the transient.
 
 5.1 Time step collapse at the strobe
 ------------------------------------
@@ -869,7 +869,7 @@ sources listed after the converter             stop, node vinp           3,374  
 ladder of ideal 21.9 kohm resistors            through                   4,381       919      19,679
 rppd without end resistance (rzspec=0)         through                   4,378       907      19,655
 end resistance as ideal 69 ohm resistors       through                   4,369       910      19,660
-rppd 0.02 % longer                             through                   4,368       913      19,745
+rppd 0.02% longer                              through                   4,368       913      19,745
 rppd without parasitic capacitance             stop at 7.0223 us         2,973       604      27,890
 strobe ramp with four collinear points         through                   4,549       865      19,314
 =============================================  =====================  ========  ========  ==========
@@ -879,15 +879,21 @@ bench strobe rises in 1 ns, and from the corner at the start of the ramp
 ngspice took steps of 100 and 200 ps at conversion 15 and steps of 84 to
 104 ps at conversion 10 before the step that failed. Four more points on
 each rising ramp, 0.2 ns apart and on the same line, are breakpoints,
-after each of which the step starts again from 1 to 16 ps (at
-most 88 ps on the ramp in both conversions). With these points every
-conversion ran through at the 10 ns limit at ff_cold (16 of 16) and at
-ss_cold (16 of 16), with the same sixteen codes and decisions as the
-bench runs above. With them the sixteen conversions took 4,419 to 4,797
-accepted and 824 to 1,034 rejected time points and 18,360 to 21,335
-iterations at ff_cold, and 4,136 to 4,596 accepted and 718 to 930
-rejected time points and 16,765 to 19,994 iterations at ss_cold. Why the
-shorter steps keep the iterate from running away was not shown, and two
-stops in 32 conversions before against none after is thin evidence, so
-the command benches keep their ladder of step limits. The bench sources
-still write the single ramp.
+after each of which the step starts again from 1 to 16 ps (at most 88 ps
+on the ramp in both conversions). With these points every conversion ran
+through at the 10 ns limit at ff_cold (16 of 16) and at ss_cold (16 of
+16), with the same sixteen codes and decisions as the bench runs above.
+With them the sixteen conversions took 4,419 to 4,797 accepted and 824
+to 1,034 rejected time points and 18,360 to 21,335 iterations at
+ff_cold. At ss_cold the sixteen decks as the bench wrote them took
+66,535 accepted and 13,762 rejected time points and 295,337 iterations
+in all, and with the points 69,243, 12,814 and 292,748, so the points
+add 4% of accepted time points and save 7% of the rejected ones and 1%
+of the iterations. The points also carried two decks through that stop
+without them: conversion 10 at the 7 ns limit (4,899 accepted and 861
+rejected time points, 20,001 iterations) and conversion 10 with the
+rppd's parasitic capacitance removed (4,534, 844 and 19,143). Why the
+shorter steps keep the iterate from running away was not shown, and four
+failing decks and two stops in 32 conversions before against none after
+are thin evidence, so the command benches keep their ladder of step
+limits. The bench sources still write the single ramp.
