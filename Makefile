@@ -11,7 +11,7 @@ CORNER     ?= tt
 LAYOUTS    := $(addprefix build/layout/,$(addsuffix .gds,$(basename $(notdir $(filter-out layout/rows.tcl,$(wildcard layout/*.tcl))))))
 MAGIC_RUN  := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist layout cosim convert bench model trim-words trim-transistors test signoff clean
+.PHONY: netlist layout cosim convert bench model macro trim-words trim-transistors test signoff clean
 
 netlist: $(NETLISTS)
 
@@ -85,6 +85,15 @@ trim-transistors: netlist layout cosim build/python.stamp
 	signoff sim build/trim/transistors.toml trim_transistors --corner tt --out build/trim/run > build/trim/run.txt 2>&1; \
 	status=$$?; { echo "make trim-transistors, exit $$status"; cat build/trim/run.txt; \
 	cat build/trim/run/spec/trim_transistors/tt/command.log 2>/dev/null; } > doc/trim_transistors.txt; exit $$status
+
+# The macro with its own phases and logic at tt, outside CI, recorded with its outcome
+# in doc/macro.txt, a failure too.
+macro: netlist layout cosim build/python.stamp
+	@mkdir -p build/macro
+	cat $(CONFIG) benches/macro.toml > build/macro/macro.toml
+	signoff sim build/macro/macro.toml macro --corner tt --out build/macro/run > build/macro/run.txt 2>&1; \
+	status=$$?; { echo "make macro, exit $$status"; cat build/macro/run.txt; \
+	cat build/macro/run/spec/macro/tt/command.log 2>/dev/null; } > doc/macro.txt; exit $$status
 
 bench: netlist layout cosim build/python.stamp
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

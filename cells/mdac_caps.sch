@@ -48,54 +48,53 @@ C {iopin.sym} -200 1050 0 0 {name=p38 lab=BBP4}
 C {iopin.sym} -200 1080 0 0 {name=p39 lab=TBN4}
 C {iopin.sym} -200 1110 0 0 {name=p40 lab=BBN4}
 C {iopin.sym} -200 1140 0 0 {name=p41 lab=VSS}
-T {piece 0, 8 units; A at l = 7.04u and piece 1's A at 7.07u, so the first two
-sets' A/B lies 0.5% above one and their trim words stay positive} 100 -90 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 40 0 0 {name=C1 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+T {piece 0, 8 units} 100 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 40 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 10 0 0 {name=l1 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 100 70 0 0 {name=l2 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 180 40 0 0 {name=C2 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 40 0 0 {name=C2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 10 0 0 {name=l3 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 180 70 0 0 {name=l4 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 260 40 0 0 {name=C3 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 40 0 0 {name=C3 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 10 0 0 {name=l5 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 260 70 0 0 {name=l6 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 340 40 0 0 {name=C4 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 40 0 0 {name=C4 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 10 0 0 {name=l7 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 340 70 0 0 {name=l8 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 420 40 0 0 {name=C5 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 40 0 0 {name=C5 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 10 0 0 {name=l9 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 420 70 0 0 {name=l10 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 500 40 0 0 {name=C6 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 40 0 0 {name=C6 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 10 0 0 {name=l11 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 500 70 0 0 {name=l12 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 580 40 0 0 {name=C7 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 40 0 0 {name=C7 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 10 0 0 {name=l13 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 580 70 0 0 {name=l14 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 660 40 0 0 {name=C8 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 40 0 0 {name=C8 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 660 10 0 0 {name=l15 sig_type=std_logic lab=BAP0}
 C {lab_pin.sym} 660 70 0 0 {name=l16 sig_type=std_logic lab=TAP0}
-C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=C9 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 40 0 0 {name=C9 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 10 0 0 {name=l17 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 800 70 0 0 {name=l18 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 880 40 0 0 {name=C10 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 40 0 0 {name=C10 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 880 10 0 0 {name=l19 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 880 70 0 0 {name=l20 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 960 40 0 0 {name=C11 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 40 0 0 {name=C11 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 10 0 0 {name=l21 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 960 70 0 0 {name=l22 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=C12 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 40 0 0 {name=C12 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 10 0 0 {name=l23 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 1040 70 0 0 {name=l24 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 1120 40 0 0 {name=C13 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 40 0 0 {name=C13 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 10 0 0 {name=l25 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 1120 70 0 0 {name=l26 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 1200 40 0 0 {name=C14 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 40 0 0 {name=C14 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 10 0 0 {name=l27 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 1200 70 0 0 {name=l28 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 1280 40 0 0 {name=C15 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 40 0 0 {name=C15 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1280 10 0 0 {name=l29 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 1280 70 0 0 {name=l30 sig_type=std_logic lab=TAN0}
-C {sg13g2_pr/cap_cmim.sym} 1360 40 0 0 {name=C16 model=cap_cmim w=7e-6 l=7.04e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 40 0 0 {name=C16 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 10 0 0 {name=l31 sig_type=std_logic lab=BAN0}
 C {lab_pin.sym} 1360 70 0 0 {name=l32 sig_type=std_logic lab=TAN0}
 C {sg13g2_pr/cap_cmim.sym} 1500 40 0 0 {name=C17 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
@@ -147,28 +146,28 @@ C {sg13g2_pr/cap_cmim.sym} 2760 40 0 0 {name=C32 model=cap_cmim w=7e-6 l=7e-6 m=
 C {lab_pin.sym} 2760 10 0 0 {name=l63 sig_type=std_logic lab=BBN0}
 C {lab_pin.sym} 2760 70 0 0 {name=l64 sig_type=std_logic lab=TBN0}
 T {piece 1, 4 units} 100 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C33 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=C33 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 270 0 0 {name=l65 sig_type=std_logic lab=BAP1}
 C {lab_pin.sym} 100 330 0 0 {name=l66 sig_type=std_logic lab=TAP1}
-C {sg13g2_pr/cap_cmim.sym} 180 300 0 0 {name=C34 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 300 0 0 {name=C34 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 180 270 0 0 {name=l67 sig_type=std_logic lab=BAP1}
 C {lab_pin.sym} 180 330 0 0 {name=l68 sig_type=std_logic lab=TAP1}
-C {sg13g2_pr/cap_cmim.sym} 260 300 0 0 {name=C35 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 300 0 0 {name=C35 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 270 0 0 {name=l69 sig_type=std_logic lab=BAP1}
 C {lab_pin.sym} 260 330 0 0 {name=l70 sig_type=std_logic lab=TAP1}
-C {sg13g2_pr/cap_cmim.sym} 340 300 0 0 {name=C36 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 340 300 0 0 {name=C36 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 340 270 0 0 {name=l71 sig_type=std_logic lab=BAP1}
 C {lab_pin.sym} 340 330 0 0 {name=l72 sig_type=std_logic lab=TAP1}
-C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C37 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C37 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 270 0 0 {name=l73 sig_type=std_logic lab=BAN1}
 C {lab_pin.sym} 480 330 0 0 {name=l74 sig_type=std_logic lab=TAN1}
-C {sg13g2_pr/cap_cmim.sym} 560 300 0 0 {name=C38 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 560 300 0 0 {name=C38 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 560 270 0 0 {name=l75 sig_type=std_logic lab=BAN1}
 C {lab_pin.sym} 560 330 0 0 {name=l76 sig_type=std_logic lab=TAN1}
-C {sg13g2_pr/cap_cmim.sym} 640 300 0 0 {name=C39 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 300 0 0 {name=C39 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 270 0 0 {name=l77 sig_type=std_logic lab=BAN1}
 C {lab_pin.sym} 640 330 0 0 {name=l78 sig_type=std_logic lab=TAN1}
-C {sg13g2_pr/cap_cmim.sym} 720 300 0 0 {name=C40 model=cap_cmim w=7e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 300 0 0 {name=C40 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l79 sig_type=std_logic lab=BAN1}
 C {lab_pin.sym} 720 330 0 0 {name=l80 sig_type=std_logic lab=TAN1}
 C {sg13g2_pr/cap_cmim.sym} 860 300 0 0 {name=C41 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}

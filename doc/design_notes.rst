@@ -956,11 +956,16 @@ corner   dnl_yield  sndr_db   inl_lsb  trim1  trim2  CPU (s)
 =======  =========  ========  =======  =====  =====  ==========
 tt       1.000      58.94     0.808    +28    +11    375, 390
 ss_hot   1.000      58.77     0.557    +29    +11    730, 817
+ss_cold  1.000      59.46     0.453    +29    +11    797
+ff_cold  1.000      59.00     0.781    +31    +10    829
 =======  =========  ========  =======  =====  =====  ==========
 
-Both rows are met at the corners run. In attempt 1 the SNDR was held
+Both rows are met at every corner. In attempt 1 the SNDR was held
 down by the model's own noise accounting and the DNL by the ramp and the
-negative words, not by the circuit. ss_cold and ff_cold were not run. Before the fits of note 4.12, the same bench gave dnl_yield 1.000,
+negative words, not by the circuit. The most negative word pair over the
+200 draws was +19 and +5 at ss_cold and +18 and +4 at ff_cold, with DNL
+within 0.058 LSB of zero at codes 1 and 1022. Before the fits of note
+4.12, the same bench gave dnl_yield 1.000,
 an SNDR of 59.19 dB and an INL of 0.441 LSB at tt (426 s of CPU), and
 1.000, 58.68 dB and 0.548 LSB at ss_hot (729 s). The cubic terms raise
 the INL at tt. The trim words in the table are those of the nominal
@@ -976,6 +981,44 @@ gives dnl_yield 0.000, an SNDR of 41.71 dB and an INL of 9.75 LSB,
 against 1.000, 58.94 dB and 0.808 LSB without it. The fault now turns
 model_dnl from met to missed at tt. It stays in ``signoff/pending`` until
 a whole CI run has judged it at every corner.
+
+4.15 Long weights taken out again
+--------------------------------
+
+The longer A units of note 4.11 raise the residue gain of the first two
+cycles with their DAC steps, by half as much, and the trim corrects
+weights only. Together with the gain error the transistors already had
+(codes above mid-scale 1 to 2 LSB high without words), the converter's
+gain rose by about 0.5%. ``convert`` at tt on the lengthened array with
+the words +28 and +11 gave codes 2 LSB low at -0.498 V and 3 LSB high
+at +0.2756 and +0.3542 V, so codes_typical rose to 3 LSB against 2
+(``python3 -m benches.convert`` with the environment of ``signoff sim``
+at tt, 1,435 CPU s for the sixteen conversions). The model agreed with
+these codes within 1 LSB, so the words were right and the gain error is
+the circuit's. The array is drawn at 7 x 7 um again, and ``make
+trim-words`` found the words -1 and 0 on the model at tt. This is
+attempt 3 of model_dnl. The model bench then gave the figures below
+(``signoff sim signoff/pincyc.toml model`` at each corner, the tt row
+from the run of ``make trim-words``).
+
+=======  =========  ========  =======  ==========
+corner   dnl_yield  sndr_db   inl_lsb  CPU (s)
+=======  =========  ========  =======  ==========
+tt       0.635      58.92     8.613    396
+ss_hot   0.685      58.81     8.365    791
+ss_cold  0.685      59.42     8.621    816
+ff_cold  0.445      58.94     8.503    852
+=======  =========  ========  =======  ==========
+
+model_sndr is met at every corner. model_dnl is not: with negative
+words code 0 is never reached, and code 1 takes the whole ramp past
+full scale (DNL -1 at code 0 and up to +10 LSB at code 1 in the worst
+draw, words -15 and -6). The INL figure carries the same end. Lengthening
+A less, so that the lowest words over the draws stay near zero, would
+leave about 0.3% of gain error against 0.5%, and was not tried for want
+of time. model_dnl stays pending after three attempts, and with it the
+planted fault mdac_missing_unit, which cannot be judged while the row
+fails without it.
 
 5. Failures met on the sequencer's phase paths
 ==============================================
@@ -1183,19 +1226,25 @@ a 100 ps delay, about that of the kit gate that takes each input in the
 routed sequencer, and a single threshold at half the supply.
 
 What did mend the two decks tried is a breakpoint at every strobe
-edge, the same cure as note 7.1 found for the bench phases. The bench phases gave one at the corner of each PWL ramp, and the
-phases of the macro give none. At the instant of a stop the step had
+edge, the same cure as note 7.1 found for the bench phases. The bench
+phases give one at the corner of each PWL ramp, and the phases of the
+macro give none. At the instant of a stop the step had
 grown on the slow ramp of the strobe delay while the inverters after it
 switched, and a Newton iterate that runs away on such a step makes the
 kit models return NaN, after which every shorter retry fails too. The
-``macro`` bench therefore hangs sense-only bridges on the strobe chain
-(phase_gen's ``SP`` and ``SK`` and ``STROBE``), each driving only its own
-1 fF mark, so that ngspice stops at every crossing and takes short steps
-after it. Both decks that had stopped at 5.2495 and 5.2446 us ran
-through (17,017 and 17,319 time points against about 16,000 without
-the marks), with codes 384 and 1023 against ideal 384 and 1022. The
-marks change no node of the circuit. A stopped attempt is still rerun
-with a smaller step limit, and its log is kept beside its deck.
+``macro`` bench therefore hangs sense-only bridges on the strobe chain,
+each driving only its own 1 fF mark, so that ngspice stops at every
+crossing and takes short steps after it: phase_gen's ``SP`` and ``SK``
+and ``STROBE`` as they cross half the supply, and ``STROBE`` again 100,
+200, 300, 400 and 600 ps later. With the first three marks both decks
+that had stopped at 5.2495 and 5.2446 us ran through (17,017 and 17,319
+time points against about 16,000 without the marks), with codes 384 and
+1023 against ideal 384 and 1022. They do not mend every deck. In a
+whole run with the first three marks one of four conversions stopped
+at 11.9127 us, and with all eight marks two of four stopped at their
+first attempt, at 4.4031 and 6.0695 us. The marks change no node of
+the circuit. A stopped attempt is still rerun with a smaller step
+limit, and its log is kept beside its deck.
 
 6.4 Cost of a conversion on the macro
 -------------------------------------
@@ -1215,7 +1264,11 @@ CI would pass CI's cut of 120 minutes. The converter rows therefore
 stay on the bench phases, the kit-cell decision register of
 ``dac_ctrl`` and the Python correction, as before. The macro runs in
 its own bench, ``macro``, on four inputs at tt, with the rows of its own
-listed in ``signoff/pincyc.toml``.
+in ``benches/macro.toml``. Even with the marks of note 6.3, two of four
+conversions stopped at their first attempt in one run, so the bench is
+a make target outside CI (``make macro``), whose outcome is recorded in
+``doc/macro.txt``, and not a part of ``signoff/pincyc.toml``, where a
+conversion stopped at every step limit would fail CI.
 
 7. Failures met in the simulator
 ================================

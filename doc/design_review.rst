@@ -412,14 +412,18 @@ R22 and R28 concern the OTA's offset and are taken up with it.
        bench's noise deck (design notes 4.9).
      - A test in which only the kT/C terms give 108 uV at the input at
        300 K. ``model`` at tt and ss_hot: 163 and 178 uV at the input
-       (.noise estimates), model_sndr 58.94 and 58.77 dB.
+       (.noise estimates). model_sndr is met at every corner, 58.81 dB
+       worst (ss_hot).
    * - R21
      - Negative trim words left code 0 unreachable, and the DNL ramp
        stopped at full scale, so codes 1 and 1022 were cut short.
      - serious
      - The histogram ramp runs 8 LSB past full scale on both sides and
        prints a missing code as such.
-     - ``model`` at tt and ss_hot: dnl_yield 1.000, no missing code.
+     - ``model`` at every corner. With the long first weights of R27
+       dnl_yield was 1.000 with no missing code; with the 7 x 7 um array
+       the words are negative, code 0 is missing and dnl_yield is 0.445
+       to 0.685 (pending, design notes 4.15).
    * - R23
      - Clock-tree synthesis balanced the phases as clocks, and the
        10 ns gap shrank to about 3.7 ns at the switch gates.
@@ -427,8 +431,9 @@ R22 and R28 concern the OTA's offset and are taken up with it.
      - Only ``clk`` gets a tree. The SDC bounds every path from a phase
        pin to a gated output, and the flow prints the phase skew.
        The macro prints the smallest non-overlap at the switch gates.
-     - Rows ``flow_phase_skew`` (1.233 ns slow, 0.505 ns fast) and
-       ``phase_nonoverlap`` on the macro at tt (design notes 5.2, 6).
+     - Row ``flow_phase_skew`` (1.233 ns slow, 0.505 ns fast), and row
+       ``phase_nonoverlap`` of ``make macro`` at tt, outside CI (design
+       notes 5.2 and 6).
    * - R24
      - Eleven phase gates merged into complex cells had no clock-gating
        check.
@@ -455,18 +460,19 @@ R22 and R28 concern the OTA's offset and are taken up with it.
        capacitance of each input net is written by the flow to
        ``spice/pincyc_seq_loads.spice``; the missing slow cold Liberty
        is stated with the timing.
-     - ``flow``: P2 carries 390.7 fF; the macro includes the file.
+     - ``flow``: P2 carries 390.7 fF, and the macro includes the file.
    * - R27
      - A rule in the adder alone would leave code 1 short for negative
        words.
      - serious
-     - The first two sets are long by design: A/B is 1.00532 in the
-       16-unit set and 1.00496 in the 8-unit set, drawn as longer A
-       units in the schematic and the layout script (design notes
-       4.11).
-     - ``model`` at tt: typical words +28 and +11, the most negative
-       pair over 200 draws +17 and +7, DNL at codes 1 and 1022 within
-       0.071 LSB. LVS of the MDAC matches.
+     - The first two sets were drawn long (A/B of 1.00532 and 1.00496),
+       which gave words of +28 and +11 and the lowest pair over 200 draws
+       +17 and +7 (design notes 4.11). The raised residue gain added
+       about 0.5% of converter gain, and the transistor codes at tt
+       reached 3 LSB against 2, so the array is drawn at 7 x 7 um again
+       (design notes 4.15).
+     - Not built: pending (long_first_weights). The ramp past full scale
+       of R21 stands.
    * - R29
      - The CPU levers could not bring CI under its budget.
      - serious

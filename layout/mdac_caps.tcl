@@ -35,11 +35,6 @@ set t_pitch      1.0
 set bus_b_pitch  4.0
 set bus_t_pitch  1.2
 
-# A of the first two sets is drawn longer, so that their A/B lies about 0.5%
-# above one and the trim words of cycles 1 and 2 come out positive
-set unit_l       7.0
-array set length {AP0 7.04 AN0 7.04 AP1 7.07 AN1 7.07}
-
 set ports {
     TAP0 BAP0 TAN0 BAN0 TBP0 BBP0 TBN0 BBN0 TAP1 BAP1 TAN1 BAN1 TBP1 BBP1
     TBN1 BBN1 TAP2 BAP2 TAN2 BAN2 TBP2 BBP2 TBN2 BBN2 TAP3 BAP3 TAN3 BAN3
@@ -113,11 +108,7 @@ for {set row -1} {$row <= $active} {incr row} {
         } else {
             set name unit_${row}_${column}
         }
-        set l $unit_l
-        if {[info exists length($label)]} {
-            set l $length($label)
-        }
-        magic::gencell sg13g2::cap_cmim $name w 7.0 l $l
+        magic::gencell sg13g2::cap_cmim $name w 7.0 l 7.0
     }
 }
 

@@ -51,7 +51,7 @@ sequencer, the decision register and the adder are SystemVerilog in
 | `cells/ref_ladder.sch` | leaf | rppd ladder 3:2:3 with decoupled taps |
 | `cells/ota.sch` | leaf | PMOS-input folded cascode, switchable class-A second stage with Miller capacitors, SC CMFB on every first-stage unit |
 | `cells/comparator.sch` | leaf | StrongARM with equal signal and reference pairs |
-| `cells/mdac_caps.sch` | leaf | 64 cap_cmim units and dummies, A of the first two sets drawn longer |
+| `cells/mdac_caps.sch` | leaf | 64 cap_cmim units and dummies |
 | `cells/mdac_switches.sch` | leaf | sampling, DAC, hold and shedding switches |
 | `cells/phase_gen.sch` | leaf | non-overlapping phases with early bottom-plate phases, STROBE from a bias-starved delay |
 | `cells/dac_ctrl.sch` | leaf | kit-cell decision register and DAC selects, the stand-in for `pincyc_seq` in the bench-phase runs |
@@ -72,10 +72,11 @@ the supply, 100 ps late, and drives every output through `dac_bridge`
 into a kit cell's output stage: two conductances of 1/2.76 kohm to VDD
 and VSS, the drive of the `sg13g2_buf_1` on every routed port, so the
 drive follows a ramping supply. `make cosim` builds the Verilator library
-with ngspice's `vlnggen`. The `macro` bench converts four inputs at tt
-with the macro's own phases and logic and reads the code at the adder's
-pins. A conversion of the macro costs about three times one with bench
-phases (design notes 6.4), so the converter rows (`convert`, `startup`)
+with ngspice's `vlnggen`. The `macro` bench (`make macro`, outside CI)
+converts four inputs at tt with the macro's own phases and logic and
+reads the code at the adder's pins. A conversion of the macro costs
+about three times one with bench phases and still stops at some strobe
+edges (design notes 6.3 and 6.4), so the converter rows (`convert`, `startup`)
 still drive the phases from a schedule (`benches/phases.py`) through
 100 ohm with 1 ns edges straight into the IP's own gates, register the
 decisions in the kit cells of `dac_ctrl`, and form the code in Python
@@ -95,17 +96,19 @@ the right.
 
 ## 2. Results
 
-Every figure below comes from the whole run of `signoff run
-signoff/pincyc.toml` in `.ci/run` on a clean clone, at the sizes and
-layout committed here. The source column names
-what the bench simulates: "MDAC extracted" is the flat extraction of
-the drawn MDAC with the schematics of the bias cell, the reference
-ladder, the comparators and `dac_ctrl`, and `ota_loop` reads the
-separate extractions of the OTA, the switch bank and the capacitor
-array. None comes from the model. The corner
-given is the worst of tt, ss_cold, ss_hot and ff_cold, or the only one
-where the row is set. Rows that are not met stand in `signoff/pending`
-with their reason.
+The figures of the first table come from the whole run of `signoff run
+signoff/pincyc.toml` in `.ci/run` on a clean clone of an earlier
+landing, with the same MDAC, OTA, bias cell, ladder, comparators and
+`dac_ctrl` as here. Since then the bench strobe has four more points on
+each rising ramp (design notes 7.1) and the typical trim words changed,
+so the converter rows at tt were run again (next table). The source
+column names what the bench simulates: "MDAC extracted" is the flat
+extraction of the drawn MDAC with the schematics of the bias cell, the
+reference ladder, the comparators and `dac_ctrl`, and `ota_loop` reads
+the separate extractions of the OTA, the switch bank and the capacitor
+array. None comes from the model. The corner given is the worst of tt,
+ss_cold, ss_hot and ff_cold, or the only one where the row is set. Rows
+that are not met stand in `signoff/pending` with their reason.
 
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
@@ -124,19 +127,22 @@ with their reason.
 | ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.903 V | met | OTA extracted |
 | ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.76 mV | open | OTA extracted |
 
-The model, its trim and the phase generator were added after that CI
-run. Their figures below come from single-corner runs of `signoff sim
-signoff/pincyc.toml` on the same netlists (the bench and corner are
-named), not from a whole CI run. The model takes every parameter from
-block runs of the flat MDAC extraction and the schematic comparators
-made in the same run, and its noise terms are .noise estimates.
+The figures below come from single-corner runs of `signoff sim
+signoff/pincyc.toml` on the netlists committed here (the bench and
+corner are named), from `make macro` for the macro's rows, and not from
+a whole CI run. The model takes every parameter from block runs of the
+flat MDAC extraction and the schematic comparators made in the same
+run, and its noise terms are .noise estimates.
 
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
-| model_agreement | 1 LSB | convert | tt | 1 LSB (14 of 16 codes equal) | met | model against MDAC extracted |
-| model_dnl | 95% of draws | model | tt, ss_hot | 100% (tt), 100% (ss_hot) | met at the corners run | model |
-| model_sndr | 57 dB | model | tt, ss_hot | 58.94 dB (tt), 58.77 dB (ss_hot) | met at the corners run | model |
-| model_inl (stretch) | 1 LSB | model | tt, ss_hot | 0.808 LSB (tt), 0.557 LSB (ss_hot) | met at the corners run | model |
+| codes_typical | 2 LSB | convert | tt | 2 LSB | met | MDAC extracted |
+| power | 300 uW | convert | tt | 72.5 uW | met | MDAC extracted |
+| output_cm (own) | 30 mV | convert | tt | 16.7 mV | met | MDAC extracted |
+| model_agreement | 1 LSB | convert | tt | 1 LSB | met | model against MDAC extracted |
+| model_dnl | 95% of draws | model | ff_cold | 44.5% (63.5 to 68.5% at the others) | open | model |
+| model_sndr | 57 dB | model | ss_hot | 58.81 dB (59.42 dB at ss_cold) | met | model |
+| model_inl (stretch) | 1 LSB | model | ss_cold | 8.62 LSB, from code 1 | missed | model |
 | strobe_early, strobe_late (own) | 150 to 355 ns | phase_gen | every corner | 233.6 ns (ff_cold) to 266.1 ns (ss_cold) | met | schematic |
 | phase_gap (own) | 10 ns | phase_gen | ff_cold | 13.3 ns | met | schematic |
 | early_lead (own) | 3 ns | phase_gen | ff_cold | 4.34 ns | met | schematic |
@@ -148,9 +154,12 @@ made in the same run, and its noise terms are .noise estimates.
 | flow_phase_gates (own) | 0 outputs | flow | slow, fast | 0 | met | routed and extracted |
 | flow_phase_skew (own) | 2 ns | flow | slow | 1.233 ns | met | routed and extracted |
 
-The first two sets of the capacitor array are drawn with A/B about
-0.5% above one, so the words found on the typical model are trim1 = +28
-and trim2 = +11 (`pincyc/typical_trim.json`). The logic and flow
+The words found on the typical model are trim1 = -1 and trim2 = 0
+(`pincyc/typical_trim.json`). With negative words code 0 is never
+reached, which holds model_dnl down (design notes 4.15). Drawing the
+first two sets long by design met model_dnl at every corner but raised
+the converter's gain, so the transistor codes at tt reached 3 LSB, and
+that array was taken out again. The logic and flow
 rows come from one run each of their benches. The flow's timing uses
 the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty with a
 5% derate. The kit has no slow cold Liberty, so the logic delays of
@@ -171,12 +180,13 @@ with 1.08 V. There every row is met except the output common mode at
 fast and hot with 1.08 V, 31.6 mV against 30 mV, which stands in
 `signoff/pending`.
 
-The sixteen codes at tt from the same run follow. Half of the inputs
-are decided with the strobe 150 ns after the rise of CLK, the other half
-with it at 355 ns. The codes above mid-scale sit 1 to 2 LSB high, a
-gain error of the first cycles. These codes were formed without trim
-words; the correction now applies the typical words, as the next table
-says.
+The sixteen codes of the run of `convert` at tt on the netlists
+committed here follow, formed with the typical words -1 and 0. Half of
+the inputs are decided with the strobe 150 ns after the rise of CLK,
+the other half with it at 355 ns. The codes above mid-scale sit 1 to
+2 LSB high, a gain error of the first cycles. No conversion of that run
+needed a second attempt, and the sixteen took 1,440 s of CPU on a
+machine shared with other runs (5,055 to 5,613 time points each).
 
 | input (V) | strobe (ns) | code | ideal |
 |---|---|---|---|
@@ -192,12 +202,13 @@ says.
 | +0.0871 | 150 | 602 | 601 |
 | +0.1250 | 355 | 641 | 640 |
 | +0.1250 | 150 | 641 | 640 |
-| +0.1994 | 355 | 718 | 716 |
+| +0.1994 | 355 | 717 | 716 |
 | +0.2756 | 150 | 796 | 794 |
 | +0.3542 | 355 | 876 | 875 |
 | +0.4980 | 150 | 1023 | 1022 |
 
-The convert bench prints its CPU time at every run. In that CI run, on
+The convert bench prints the CPU time, time points, rejected points and
+iterations of every conversion. In the CI run of the earlier landing, on
 a machine of 8 cores, its sixteen conversions took 2,516 s of CPU at tt,
 2,330 s at ss_cold, 2,163 s at ss_hot and 2,849 s at ff_cold, and 2,413
 to 2,767 s for each mismatch sample, 22,671 s in all. `startup` took 345
@@ -237,9 +248,9 @@ Run the tests:
     make test
 
 Convert four inputs with the macro's own phases and logic at the
-typical corner:
+typical corner, outside CI, and record the outcome in `doc/macro.txt`:
 
-    make bench BENCH=macro
+    make macro
 
 `.ci/run` installs what it needs, builds the netlists, runs the tests
 and runs `signoff run` on every configuration in `signoff/`.
