@@ -1264,8 +1264,15 @@ CI would pass CI's cut of 120 minutes. The converter rows therefore
 stay on the bench phases, the kit-cell decision register of
 ``dac_ctrl`` and the Python correction, as before. The macro runs in
 its own bench, ``macro``, on four inputs at tt, with the rows of its own
-in ``benches/macro.toml``. Even with the marks of note 6.3, two of four
-conversions stopped at their first attempt in one run, so the bench is
+in ``benches/macro.toml``. Its record in ``doc/macro.txt`` (``make
+macro`` on the netlists committed here) meets every one of those rows
+at tt: codes within 1 LSB of ideal, the adder's code equal to the
+Python correction in all four, a summing-node lead of 4.78 ns, a
+non-overlap of 12.47 ns at the switch gates and STROBE 236.7 to
+269.8 ns after CLK. Its four conversions took 1,311 CPU s and 18,825 to
+19,695 time points, and one of them needed three attempts. Even with
+the marks of note 6.3, two of four conversions stopped at their first
+attempt in another run, so the bench is
 a make target outside CI (``make macro``), whose outcome is recorded in
 ``doc/macro.txt``, and not a part of ``signoff/pincyc.toml``, where a
 conversion stopped at every step limit would fail CI.

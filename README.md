@@ -140,6 +140,11 @@ run, and its noise terms are .noise estimates.
 | power | 300 uW | convert | tt | 72.5 uW | met | MDAC extracted |
 | output_cm (own) | 30 mV | convert | tt | 16.7 mV | met | MDAC extracted |
 | model_agreement | 1 LSB | convert | tt | 1 LSB | met | model against MDAC extracted |
+| macro_codes (own) | 2 LSB | make macro | tt | 1 LSB | met | macro, MDAC extracted |
+| adder_mismatch (own) | 0 | make macro | tt | 0 | met | macro, MDAC extracted |
+| summing_lead (own) | 1 ns | make macro | tt | 4.78 ns | met | macro, MDAC extracted |
+| phase_nonoverlap (own) | 5 ns | make macro | tt | 12.47 ns | met | macro, MDAC extracted |
+| macro_strobe_early, macro_strobe_late (own) | 150 to 355 ns | make macro | tt | 236.7 to 269.8 ns | met | macro, MDAC extracted |
 | model_dnl | 95% of draws | model | ff_cold | 44.5% (63.5 to 68.5% at the others) | open | model |
 | model_sndr | 57 dB | model | ss_hot | 58.81 dB (59.42 dB at ss_cold) | met | model |
 | model_inl (stretch) | 1 LSB | model | ss_cold | 8.62 LSB, from code 1 | missed | model |
