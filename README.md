@@ -97,11 +97,8 @@ the right.
 ## 2. Results
 
 The figures of the first table come from the whole run of `signoff run
-signoff/pincyc.toml` in `.ci/run` on a clean clone of an earlier
-landing, with the same MDAC, OTA, bias cell, ladder, comparators and
-`dac_ctrl` as here. Since then the bench strobe has four more points on
-each rising ramp (design notes 7.1) and the typical trim words changed,
-so the converter rows at tt were run again (next table). The source
+signoff/pincyc.toml` in `.ci/run` on a clean clone of the netlists
+committed here (8 cores, 69 minutes). The source
 column names what the bench simulates: "MDAC extracted" is the flat
 extraction of the drawn MDAC with the schematics of the bias cell, the
 reference ladder, the comparators and `dac_ctrl`, and `ota_loop` reads
@@ -122,7 +119,7 @@ that are not met stand in `signoff/pending` with their reason.
 | ota_phase_margin | 60 deg | ota_loop | ss_cold | 62.7 deg | met | OTA, switches and array extracted |
 | ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 49.3 deg | met | OTA, switches and array extracted |
 | output_cm (own) | 30 mV | convert | ss_hot | 28.4 mV | met | MDAC extracted |
-| tail_headroom (own) | 100 mV | convert | ss_hot | 402 mV | met | MDAC extracted |
+| tail_headroom (own) | 100 mV | convert | ss_hot | 401 mV | met | MDAC extracted |
 | ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.191 V | met | OTA extracted |
 | ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.903 V | met | OTA extracted |
 | ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.76 mV | open | OTA extracted |
@@ -213,24 +210,21 @@ machine shared with other runs (5,055 to 5,613 time points each).
 | +0.4980 | 150 | 1023 | 1022 |
 
 The convert bench prints the CPU time, time points, rejected points and
-iterations of every conversion. In the CI run of the earlier landing, on
-a machine of 8 cores, its sixteen conversions took 2,516 s of CPU at tt,
-2,330 s at ss_cold, 2,163 s at ss_hot and 2,849 s at ff_cold, and 2,413
-to 2,767 s for each mismatch sample, 22,671 s in all. `startup` took 345
-to 409 s a corner. The whole of `.ci/run` took 77 minutes and 30,900 s
-of CPU (user and system time of the run). A second whole run of the
-same netlists on the same machine took 69 minutes and 27,087 s of CPU,
-convert 1,858 to 2,453 s a run and 19,464 s in all, with every code and
-figure the same. That machine is slower than
-the one of the earlier runs in the design notes: the same `startup` deck
-at tt, run alone by `signoff sim` on it while idle, took 310 s, against
-170 to 190 s in the earlier CI run on the other machine. The budget is
-1,000 s per corner and 10,000 s for the whole of CI, and both stand in
-`signoff/pending`. On a machine of 2 cores this CI would run for about
-four hours, past its cut at 120 minutes. The conversions run in
-parallel, one ngspice thread each, with the KLU solver, which the
-coupling capacitance of the extraction makes worth while (design notes
-3.5).
+iterations of every conversion. In the CI run of the first table, on a
+machine of 8 cores, its sixteen conversions took 1,322 to 1,481 s of
+CPU at the four corners and 1,457 to 1,533 s for each mismatch sample,
+13,000 s in all, and three of the 144 conversions needed a second
+attempt (all in mismatch samples). `startup` took 185 to 204 s a
+corner, `model` 335 s at tt and 664 to 671 s at the other corners,
+`flow` 167 s, and `convert` at tt 1,756 s with the model's block runs
+for the agreement. The whole of `.ci/run` took 69 minutes and 22,258 s
+of CPU (user and system time of the run). The budget is 1,000 s per
+corner for `convert`, 600 s for `model` and 10,000 s for the whole of
+CI, and these stand in `signoff/pending`. On a machine of 2 cores this
+CI would run for about three hours, past its cut at 120 minutes. The
+conversions run in parallel, one ngspice thread each, with the KLU
+solver, which the coupling capacitance of the extraction makes worth
+while (design notes 3.5).
 
 ## 3. Use
 
