@@ -94,7 +94,47 @@ the right.
 
 ![MDAC layout](doc/mdac_layout.png)
 
-## 2. Results
+## 2. Operating conditions
+
+The macro is operated under the conditions below, and the benches of
+this document run it under them. The corners take the ends of the
+supply and temperature ranges.
+
+| quantity | condition |
+|---|---|
+| supply (VDD, VDDA) | 1.08 to 1.32 V, 1.20 V typical |
+| temperature | -40 to 125 C, 27 C typical |
+| CLK | 1.2 MHz (12 clocks a conversion, 100 kS/s), 50% duty, 1 ns edges |
+| VCM | 0.55 V |
+| VREFP, VREFN | 0.80 V, 0.30 V |
+| IBIAS | 5 uA into the pin, sunk to VSS by the bias cell's input diode (two units of 2.5 uA) |
+| full scale | 1.0 Vpp differential, VINP - VINN within +/-(VREFP - VREFN), LSB 0.977 mV |
+
+The converter resolves +/-(VREFP - VREFN), so the 1.0 Vpp full scale
+needs VREFP - VREFN = 0.50 V. With the full scale itself (1.0 V)
+between the references, every code lands at half its ideal distance
+from mid-scale. IBIAS sets every OTA current, and the OTA's input pair
+runs in weak inversion (design notes 2.14), so a smaller current
+lengthens the settling time constants about in proportion.
+
+The results hold with the source impedances of the benches, given in
+the next table.
+
+| pin | source |
+|---|---|
+| VINP, VINN | VCM +/- VIN/2, each through 1 kohm |
+| VREFP, VREFN, VCM | each through 100 ohm, 1 pF at the pin |
+| IBIAS | 5 uA with 10 Mohm in parallel |
+| CLK | 50 ohm, 1 ns edges |
+
+Other source impedances have not been simulated. In S each input
+charges A and B of its side, 2.4 pF, in a phase of about 400 ns. By
+hand, a source of 50 kohm, such as a resistive divider on a monitored
+rail, gives a time constant of 120 ns, about 3.3 time constants in S
+against the 7.6 that a full-scale step needs to settle within half an
+LSB, so such a source needs a buffer.
+
+## 3. Results
 
 The figures of the first table come from the whole run of `signoff run
 signoff/pincyc.toml` in `.ci/run` on a clean clone of the netlists
@@ -103,9 +143,12 @@ column names what the bench simulates: "MDAC extracted" is the flat
 extraction of the drawn MDAC with the schematics of the bias cell, the
 reference ladder, the comparators and `dac_ctrl`, and `ota_loop` reads
 the separate extractions of the OTA, the switch bank and the capacitor
-array. None comes from the model. The corner given is the worst of tt,
-ss_cold, ss_hot and ff_cold, or the only one where the row is set. Rows
-that are not met stand in `signoff/pending` with their reason.
+array. None comes from the model. `convert`, `startup` and
+`mdac_settle` drive the MDAC with bench phases (section 1), not with
+`phase_gen` and `pincyc_seq`, and the settling figure is the first
+residue's error referred to the input. The corner given is the worst of
+tt, ss_cold, ss_hot and ff_cold, or the only one where the row is set.
+Rows that are not met stand in `signoff/pending` with their reason.
 
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
@@ -113,9 +156,9 @@ that are not met stand in `signoff/pending` with their reason.
 | codes_corners | 4 LSB | convert | every corner | 2 LSB | met | MDAC extracted |
 | codes_mismatch | 4 LSB | convert, 5 samples | tt, sample 2 | 8 LSB | open | MDAC extracted |
 | startup | 4 LSB | startup | tt, ss_cold, ff_cold | 2 LSB | met | MDAC extracted |
-| power | 300 uW | convert | tt | 72.5 uW | met | MDAC extracted |
+| power | 300 uW | convert | tt | 72.5 uW, without phase_gen and the switch drive | met | MDAC extracted, bench phases |
 | ota_current_ratio (stretch) | 0.55 | convert | ss_hot | 0.594 | missed | MDAC extracted |
-| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.157 LSB | met | MDAC extracted |
+| settling_first_cycle | 0.25 LSB | mdac_settle | ss_hot | 0.157 LSB at the input | met | MDAC extracted, bench phases |
 | ota_phase_margin | 60 deg | ota_loop | ss_cold | 62.7 deg | met | OTA, switches and array extracted |
 | ota_cm_phase_margin | 45 deg | ota_loop | ff_cold | 49.3 deg | met | OTA, switches and array extracted |
 | output_cm (own) | 30 mV | convert | ss_hot | 28.4 mV | met | MDAC extracted |
@@ -123,6 +166,17 @@ that are not met stand in `signoff/pending` with their reason.
 | ota_swing_low (own) | 0.27 V | ota_swing | ss_hot | 0.191 V | met | OTA extracted |
 | ota_swing_high (own) | 0.83 V | ota_swing | ss_hot | 0.903 V | met | OTA extracted |
 | ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.76 mV | open | OTA extracted |
+
+`mdac_settle` compares the first residue at 1.2 MHz with the same deck
+at an eighth of the clock and halves the difference, which refers it to
+the input. Its bench phases end reset and sampling with P1, 5 ns
+before the fall of CLK, and begin amplify 5 ns after it. The macro's own
+phases begin amplify later, after a non-overlap of at least 12.47 ns at
+the switch gates (`make macro` at tt), so at least 12.47 ns after the
+fall of CLK. In that interval the OTA runs open loop, and its offset
+carries the outputs away from where amplify needs them. The macro's
+first-cycle settling at ss_hot is therefore expected to be larger than
+0.157 LSB. It is not measured by any run of the project.
 
 The figures below come from single-corner runs of `signoff sim
 signoff/pincyc.toml` on the netlists committed here (the bench and
@@ -134,7 +188,7 @@ run, and its noise terms are .noise estimates.
 | row | limit | bench | corner | figure | state | source |
 |---|---|---|---|---|---|---|
 | codes_typical | 2 LSB | convert | tt | 2 LSB | met | MDAC extracted |
-| power | 300 uW | convert | tt | 72.5 uW | met | MDAC extracted |
+| power | 300 uW | make macro | tt | 81.3 uW | within the limit, figure only | macro, MDAC extracted |
 | output_cm (own) | 30 mV | convert | tt | 16.7 mV | met | MDAC extracted |
 | model_agreement | 1 LSB | convert | tt | 1 LSB | met | model against MDAC extracted |
 | macro_codes (own) | 2 LSB | make macro | tt | 1 LSB | met | macro, MDAC extracted |
@@ -155,6 +209,16 @@ run, and its noise terms are .noise estimates.
 | flow_hold_slack | 0 ns | flow | fast | 0.056 ns | met | routed and extracted |
 | flow_phase_gates (own) | 0 outputs | flow | slow, fast | 0 | met | routed and extracted |
 | flow_phase_skew (own) | 2 ns | flow | slow | 1.233 ns | met | routed and extracted |
+
+Both power figures are averages over a conversion of the power drawn
+from VDD, VDDA, VREFP, VREFN and VCM and delivered into IBIAS. In
+`convert` bench sources drive the phases and the switch gates, so its
+72.5 uW leaves out `phase_gen` and the switch drive. The 81.3 uW of
+`make macro` (`doc/macro.txt`, the mean of its four inputs) counts
+`phase_gen` and the output stages through which `pincyc_seq` drives the
+switch gates, whose charge comes from VDD. It leaves out the logic of
+`pincyc_seq` itself, which runs in Verilator, and what the source of
+IBIAS spends beyond the power delivered into the pin.
 
 The words found on the typical model are trim1 = -1 and trim2 = 0
 (`pincyc/typical_trim.json`). With negative words code 0 is never
@@ -226,7 +290,7 @@ conversions run in parallel, one ngspice thread each, with the KLU
 solver, which the coupling capacitance of the extraction makes worth
 while (design notes 3.5).
 
-## 3. Use
+## 4. Use
 
 The tools must be on the machine: ngspice with its `vlnggen` script,
 Verilator and a C++ compiler for the logic in the macro, xschem, Magic
@@ -271,7 +335,7 @@ The crossing corners run outside CI and rewrite `doc/crossings.txt`:
 
     make crossings
 
-## 4. Documents
+## 5. Documents
 
 `doc/design_review.rst` holds the review findings with the run that
 covers each one. `doc/design_notes.rst` keeps every design failure met
