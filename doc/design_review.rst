@@ -491,8 +491,9 @@ R22 and R28 concern the OTA's offset and are taken up with it.
        ``model`` took 375 CPU s at tt and 730 to 817 CPU s at ss_hot,
        where the bench runs its block runs twice, against 600 s.
    * - R31
-     - The README omitted the operating levels and source impedances,
-       and gave settling and power from bench phases.
+     - The README omitted operating levels and source impedances, and
+       gave settling and power from bench phases.
      - minor
      - A table of operating conditions, and rows naming their bench.
-     - ``make macro`` at tt: 81.3 uW, above the 80 uW budget.
+     - ``make macro`` at tt (MDAC extracted): 81.3 uW, above the 80 uW
+       budget.

@@ -96,9 +96,9 @@ the right.
 
 ## 2. Operating conditions
 
-The macro is operated under the conditions below, and the benches of
-this document run it under them. The corners take the ends of the
-supply and temperature ranges.
+The macro is operated under the conditions below, and the analog benches
+of this document run under them. The corners take the ends of the supply
+and temperature ranges.
 
 | quantity | condition |
 |---|---|
@@ -124,12 +124,12 @@ the next table.
 |---|---|
 | VINP, VINN | VCM +/- VIN/2, each through 1 kohm |
 | VREFP, VREFN, VCM | each through 100 ohm, 1 pF at the pin |
-| IBIAS | 5 uA with 10 Mohm in parallel |
-| CLK | 50 ohm, 1 ns edges |
+| IBIAS | 10 Mohm in parallel with the current source |
+| CLK | 50 ohm |
 
-Other source impedances have not been simulated. In S each input
-charges A and B of its side, 2.4 pF, in a phase of about 400 ns. By
-hand, a source of 50 kohm, such as a resistive divider on a monitored
+Other source impedances have not been simulated. In S each input charges
+A and B of its side, 2.4 pF of capacitors, in a phase of about 400 ns.
+By hand, a source of 50 kohm, such as a resistive divider on a monitored
 rail, gives a time constant of 120 ns, about 3.3 time constants in S
 against the 7.6 that a full-scale step needs to settle within half an
 LSB, so such a source needs a buffer.
@@ -168,15 +168,16 @@ Rows that are not met stand in `signoff/pending` with their reason.
 | ota_offset (own) | 0.6 mV sigma | ota_offset, 30 samples | tt | 2.76 mV | open | OTA extracted |
 
 `mdac_settle` compares the first residue at 1.2 MHz with the same deck
-at an eighth of the clock and halves the difference, which refers it to
-the input. Its bench phases end reset and sampling with P1, 5 ns
+at an eighth of the clock, and halves the difference for the residue's
+gain of two. Its bench phases end reset and sampling with P1, 5 ns
 before the fall of CLK, and begin amplify 5 ns after it. The macro's own
-phases begin amplify later, after a non-overlap of at least 12.47 ns at
-the switch gates (`make macro` at tt), so at least 12.47 ns after the
-fall of CLK. In that interval the OTA runs open loop, and its offset
-carries the outputs away from where amplify needs them. The macro's
-first-cycle settling at ss_hot is therefore expected to be larger than
-0.157 LSB. It is not measured by any run of the project.
+phases open the sampling switches after the fall of CLK and begin
+amplify at least 12.47 ns later, the least non-overlap at the switch
+gates in `make macro` at tt (macro, MDAC extracted). In that interval
+the OTA runs open loop, and its offset can carry the outputs away from
+where amplify needs them. The macro's first-cycle settling at ss_hot is
+therefore expected to be larger than 0.157 LSB. It is not measured by
+any run of the project.
 
 The figures below come from single-corner runs of `signoff sim
 signoff/pincyc.toml` on the netlists committed here (the bench and
@@ -212,13 +213,13 @@ run, and its noise terms are .noise estimates.
 
 Both power figures are averages over a conversion of the power drawn
 from VDD, VDDA, VREFP, VREFN and VCM and delivered into IBIAS. In
-`convert` bench sources drive the phases and the switch gates, so its
-72.5 uW leaves out `phase_gen` and the switch drive. The 81.3 uW of
-`make macro` (`doc/macro.txt`, the mean of its four inputs) counts
-`phase_gen` and the output stages through which `pincyc_seq` drives the
-switch gates, whose charge comes from VDD. It leaves out the logic of
-`pincyc_seq` itself, which runs in Verilator, and what the source of
-IBIAS spends beyond the power delivered into the pin.
+`convert` bench sources drive the phases and the switch gates. The 81.3
+uW of `make macro` (`doc/macro.txt`, macro with the MDAC extracted, the
+mean of its four inputs) counts `phase_gen` and the output stages
+through which `pincyc_seq` drives the switch gates, whose charge comes
+from VDD. It leaves out the logic of `pincyc_seq` itself, which runs in
+Verilator, and what the source of IBIAS spends beyond the power
+delivered into the pin.
 
 The words found on the typical model are trim1 = -1 and trim2 = 0
 (`pincyc/typical_trim.json`). With negative words code 0 is never
